@@ -1,0 +1,31 @@
+* Testbench parts around welsh_sha. Kit devices throughout, so the next stage loads the macro
+* with real switch charge and the pin currents come from real mirrors.
+
+* IBIAS SOURCE
+* The reference is ideal, the mirror is not, so the pin sees a real PMOS output on a ramping supply.
+.subckt welsh_bench_ibias IBIAS VDD VSS
+iref ref VSS dc 20u
+xmref ref ref VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmout IBIAS ref VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+.ends welsh_bench_ibias
+
+* CLOCK DRIVER
+.subckt welsh_bench_clock CLKIN CLK VDD VSS
+xbuf CLK CLKIN VDD VSS sg13g2_buf_4
+.ends welsh_bench_clock
+
+* NEXT STAGE
+* One side of the next stage: 1 pF of cap_cmim onto OUT while P2E is high, plate reset to VCM otherwise.
+.subckt welsh_bench_load OUT VCM P2E VDD VSS
+xinv P2EB P2E VDD VSS sg13g2_inv_2
+xsn OUT P2E PLATE VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xsp OUT P2EB PLATE VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xrn VCM P2EB PLATE VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrp VCM P2E PLATE VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xc PLATE VCM cap_cmim w=25.8u l=25.8u
+.ends welsh_bench_load
+
+* SIGNAL SOURCE IMPEDANCE
+.subckt welsh_bench_source SRC PIN
+rs SRC PIN 200
+.ends welsh_bench_source

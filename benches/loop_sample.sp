@@ -1,0 +1,56 @@
+WELSH differential loop gain in sample, Middlebrook double injection at the op-amp outputs
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/loop.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vcm vcms 0 0.6
+rvcm vcms vcm 10
+xib ibias vdd 0 welsh_bench_ibias
+
+* SAMPLE PHASE
+vp1e p1e 0 {vdd}
+vp1eb p1eb 0 0
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+xsp vcm inp welsh_bench_source
+xsn vcm inn welsh_bench_source
+
+* LOOP AND PROBE
+* Differential injection: half the probe on each side, in antiphase.
+xloop oap oan outp outn inp inn vcm p1e p1eb p1 p1b p2 p2b ibias vdd 0 welsh_loop
+vprp outp oap dc 0 ac 0.5
+vprn outn oan dc 0 ac -0.5
+iprp 0 oap dc 0 ac 0
+iprn 0 oan dc 0 ac 0
+* The start-up loop of the op-amp has a balance point with START half on, which a DC solve can land on.
+.nodeset v(xloop.xamp.start)=0 v(xloop.xamp.det)=0
+.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(xloop.sump)=0.6 v(xloop.sumn)=0.6
+xlp outp vcm 0 vdd 0 welsh_bench_load
+xln outn vcm 0 vdd 0 welsh_bench_load
+
+.control
+ac dec 40 1k 10G
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter iprp acmag = 0.5
+alter iprn acmag = 0.5
+ac dec 40 1k 10G
+let iload = -(i(vprp) - i(vprn))
+let ti = -(iload - 1) / iload
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loopdb = db(loop)
+let loopph = 180 / pi * cph(loop)
+meas ac dc_gain_db find loopdb at=1k
+meas ac crossover when loopdb=0 fall=1
+meas ac phase find loopph at=$&crossover
+let pm = 180 + phase
+let ugf_mhz = crossover / 1e6
+echo "gain_db = $&dc_gain_db"
+echo "crossover_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,169 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from welsh.trim import TrimError, search, trim_bits  # noqa: E402
+
+PERIOD_NS = 100
+WARM_CYCLES = 2
+SETTLE_CYCLES = 0
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# The typical sections that replace the corner's, keeping the mismatch and the seed.
+TYPICAL = [
+    (r"(cornerMOS[lh]v\.lib\s+mos_)(tt|ss|ff|sf|fs)", r"\1tt"),
+    (r"(cornerRES\.lib\s+res_)(typ|wcs|bcs)", r"\1typ"),
+    (r"(cornerCAP\.lib\s+cap_)(typ|wcs|bcs)", r"\1typ"),
+    (r"(cornerHBT\.lib\s+hbt_)(typ|wcs|bcs)", r"\1typ"),
+    (r"(cornerDIO\.lib\s+dio_)(tt|ss|ff|sf|fs)", r"\1tt"),
+    (r"^\.temp\s+\S+", ".temp 27"),
+    (r"^\.param\s+vdd\s*=\s*\S+", ".param vdd=1.2"),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def typical_header(text: str) -> str:
+    for pattern, replacement in TYPICAL:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count == 0 and "HBT" not in pattern and "DIO" not in pattern:
+            raise SimulationError(f"header has no line for {pattern!r}")
+    return text
+
+
+def pwl(times_levels: list[tuple[float, int]], vdd: float) -> str:
+    points = []
+    previous = None
+    for time_ns, level in times_levels:
+        if previous is not None and level != previous:
+            points.append(f"{time_ns}n {previous * vdd} {time_ns + 1}n {level * vdd}")
+        elif previous is None:
+            points.append(f"0 {level * vdd}")
+        previous = level
+    return "pwl(" + " ".join(points) + ")"
+
+
+class NgspiceHolds:
+    """Held outputs of the transistor macro with a zero input, one transient per call."""
+
+    def __init__(self, header: str, vdd: float, folder: Path, tag: str):
+        self.header = header
+        self.vdd = vdd
+        self.folder = folder
+        self.tag = tag
+        self.runs = 0
+
+    def hold(self, codes: list[int], count: int) -> list[list[float]]:
+        self.runs += 1
+        name = f"{self.tag}_{self.runs}"
+        schedule = [0] * WARM_CYCLES
+        reads = []
+        for code in codes:
+            schedule += [code] * SETTLE_CYCLES
+            reads.append(list(range(len(schedule), len(schedule) + count)))
+            schedule += [code] * count
+
+        # Pins change 10 ns into each sample phase, while the trim cells sit at the code-0 pattern.
+        sources = []
+        for pin in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"):
+            levels = [(cycle * PERIOD_NS + 10, trim_bits(code)[pin]) for cycle, code in enumerate(schedule)]
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(levels, self.vdd)}")
+
+        measures = []
+        for index, cycle in enumerate(c for read in reads for c in read):
+            measures.append(f"meas tran t{index} when v(p2e)={self.vdd / 2} fall={cycle + 2}")
+            measures.append(f"meas tran h{index} find outd at=$&t{index}")
+            measures.append(f'echo "held_{index} = $&h{index}"')
+
+        stop_ns = (len(schedule) + 0.5) * PERIOD_NS
+        deck = "\n".join([
+            f"WELSH offset, codes {' '.join(str(code) for code in codes)}",
+            self.header,
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {os.path.expandvars(STDCELLS)}",
+            f".include {ROOT / 'benches' / 'harness.spice'}",
+            f".include {ROOT / 'cells' / 'welsh_sha.spice'}",
+            ".option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12",
+            f"vdd vdd 0 {self.vdd}",
+            f"vddb vddb 0 {self.vdd}",
+            "vcm vcms 0 0.6",
+            "rvcm vcms vcm 10",
+            "xib ibias vddb 0 welsh_bench_ibias",
+            "xsp vcm inp welsh_bench_source",
+            "xsn vcm inn welsh_bench_source",
+            f"vclk clks 0 pulse(0 {self.vdd} 0 0.5n 0.5n 49.5n {PERIOD_NS}n)",
+            "xck clks clk vddb 0 welsh_bench_clock",
+            *sources,
+            "xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha",
+            "xlp outp vcm p2e vddb 0 welsh_bench_load",
+            "xln outn vcm p2e vddb 0 welsh_bench_load",
+            ".control",
+            "save v(vdd) v(outp) v(outn) v(p2e)",
+            f"tran 0.2n {stop_ns}n 0 5n",
+            "let outd = v(outp) - v(outn)",
+            *measures,
+            ".endc",
+            ".end",
+            "",
+        ])
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True, timeout=1800)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+        if re.search(r"^\s*(Error|.*failed!)", result.stdout, flags=re.MULTILINE):
+            raise SimulationError(f"{name}: ngspice reported an error, see {name}.log")
+
+        values = {}
+        for match in re.finditer(r"^held_(\d+) = (\S+)$", result.stdout, flags=re.MULTILINE):
+            values[int(match.group(1))] = float(match.group(2))
+        held = []
+        for index in range(sum(len(read) for read in reads)):
+            if index not in values:
+                raise SimulationError(f"{name}: no reading {index}")
+            held.append(values[index])
+        return [held[start:start + count] for start in range(0, len(held), count)]
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # CODE AT TT
+    # ngspice devices are silent in transient, so one hold per code is the average of any number.
+    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical")
+    result = search(typical, count=1)
+    repeat = typical.hold([0], 1)[0][0]
+
+    # CODE AT THE CORNER
+    corner = NgspiceHolds(header, vdd, folder, "corner")
+    untrimmed, trimmed = (values[0] for values in corner.hold([0, result.code], 1))
+
+    for code, offset in result.offsets.items():
+        print(f"typical_code_{code + 16:02d}_mv = {1e3 * offset:.4f}")
+    print(f"typical_untrimmed_mv = {1e3 * result.untrimmed:.4f}")
+    print(f"typical_untrimmed_again_mv = {1e3 * repeat:.4f}")
+    print(f"corner_signed_untrimmed_mv = {1e3 * untrimmed:.4f}")
+    print(f"corner_signed_trimmed_mv = {1e3 * trimmed:.4f}")
+    print(f"code = {result.code}")
+    print(f"untrimmed_mv = {1e3 * abs(untrimmed):.4f}")
+    print(f"trimmed_mv = {1e3 * abs(trimmed):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, TrimError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)

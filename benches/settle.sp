@@ -1,0 +1,149 @@
+WELSH hold settling, 0.8 V differential input steps with stretched holds as the reference
+.include $ROOT/cells/welsh_sha.spice
+.include $ROOT/benches/harness.spice
+.option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vcm vcms 0 0.6
+rvcm vcms vcm 10
+xib ibias vddb 0 welsh_bench_ibias
+
+* STIMULUS
+* The input alternates so each hold moves the output from zero to +-0.4 V, then +-0.5 V for the
+* full-scale case. Six cycles let the bias and the common mode settle first. Cycles 12, 15, 20 and 22
+* hold for 1 us and give the final values of cycles 10, 13, 18 and 19, which saw the same previous sample.
+vinp inps 0 pwl(
++ 0 0.8000
++ 75n 0.8000 76n 0.4000
++ 175n 0.4000 176n 0.8000
++ 275n 0.8000 276n 0.4000
++ 375n 0.4000 376n 0.8000
++ 475n 0.8000 476n 0.4000
++ 575n 0.4000 576n 0.8000
++ 675n 0.8000 676n 0.4000
++ 775n 0.4000 776n 0.8000
++ 875n 0.8000 876n 0.4000
++ 975n 0.4000 976n 0.8000
++ 1075n 0.8000 1076n 0.4000
++ 1175n 0.4000 1176n 0.8000
++ 2225n 0.8000 2226n 0.4000
++ 2325n 0.4000 2326n 0.8000
++ 2425n 0.8000 2426n 0.4000
++ 3475n 0.4000 3476n 0.8500
++ 3575n 0.8500 3576n 0.3500
++ 3675n 0.3500 3676n 0.8500
++ 3775n 0.8500 3776n 0.3500
++ 3875n 0.3500 3876n 0.8500
++ 4925n 0.8500 4926n 0.8500
++ 5025n 0.8500 5026n 0.3500
++ )
+vinn inns 0 pwl(
++ 0 0.4000
++ 75n 0.4000 76n 0.8000
++ 175n 0.8000 176n 0.4000
++ 275n 0.4000 276n 0.8000
++ 375n 0.8000 376n 0.4000
++ 475n 0.4000 476n 0.8000
++ 575n 0.8000 576n 0.4000
++ 675n 0.4000 676n 0.8000
++ 775n 0.8000 776n 0.4000
++ 875n 0.4000 876n 0.8000
++ 975n 0.8000 976n 0.4000
++ 1075n 0.4000 1076n 0.8000
++ 1175n 0.8000 1176n 0.4000
++ 2225n 0.4000 2226n 0.8000
++ 2325n 0.8000 2326n 0.4000
++ 2425n 0.4000 2426n 0.8000
++ 3475n 0.8000 3476n 0.3500
++ 3575n 0.3500 3576n 0.8500
++ 3675n 0.8500 3676n 0.3500
++ 3775n 0.3500 3776n 0.8500
++ 3875n 0.8500 3876n 0.3500
++ 4925n 0.3500 4926n 0.3500
++ 5025n 0.3500 5026n 0.8500
++ )
+vclk clks 0 pwl(
++ 0 0
++ 0n 0 0.5n {vdd} 50n {vdd} 50.5n 0
++ 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0
++ 200n 0 200.5n {vdd} 250n {vdd} 250.5n 0
++ 300n 0 300.5n {vdd} 350n {vdd} 350.5n 0
++ 400n 0 400.5n {vdd} 450n {vdd} 450.5n 0
++ 500n 0 500.5n {vdd} 550n {vdd} 550.5n 0
++ 600n 0 600.5n {vdd} 650n {vdd} 650.5n 0
++ 700n 0 700.5n {vdd} 750n {vdd} 750.5n 0
++ 800n 0 800.5n {vdd} 850n {vdd} 850.5n 0
++ 900n 0 900.5n {vdd} 950n {vdd} 950.5n 0
++ 1000n 0 1000.5n {vdd} 1050n {vdd} 1050.5n 0
++ 1100n 0 1100.5n {vdd} 1150n {vdd} 1150.5n 0
++ 1200n 0 1200.5n {vdd} 1250n {vdd} 1250.5n 0
++ 2250n 0 2250.5n {vdd} 2300n {vdd} 2300.5n 0
++ 2350n 0 2350.5n {vdd} 2400n {vdd} 2400.5n 0
++ 2450n 0 2450.5n {vdd} 2500n {vdd} 2500.5n 0
++ 3500n 0 3500.5n {vdd} 3550n {vdd} 3550.5n 0
++ 3600n 0 3600.5n {vdd} 3650n {vdd} 3650.5n 0
++ 3700n 0 3700.5n {vdd} 3750n {vdd} 3750.5n 0
++ 3800n 0 3800.5n {vdd} 3850n {vdd} 3850.5n 0
++ 3900n 0 3900.5n {vdd} 3950n {vdd} 3950.5n 0
++ 4950n 0 4950.5n {vdd} 5000n {vdd} 5000.5n 0
++ 5050n 0 5050.5n {vdd} 5100n {vdd} 5100.5n 0
++ 6100n 0 6100.5n {vdd}
++ )
+xsp inps inp welsh_bench_source
+xsn inns inn welsh_bench_source
+xck clks clk vddb 0 welsh_bench_clock
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* DEVICE UNDER TEST
+xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha
+xlp outp vcm p2e vddb 0 welsh_bench_load
+xln outn vcm p2e vddb 0 welsh_bench_load
+
+.control
+save v(vdd) v(outp) v(outn) v(p2e)
+tran 0.2n 6.12u 0 5n
+let outd = v(outp) - v(outn)
+
+let half = 0.5 * v(vdd)[0]
+meas tran ta when v(p2e)=$&half fall=12
+meas tran tb when v(p2e)=$&half fall=14
+meas tran tc when v(p2e)=$&half fall=15
+meas tran td when v(p2e)=$&half fall=17
+meas tran te when v(p2e)=$&half fall=20
+meas tran tf when v(p2e)=$&half fall=22
+meas tran tg when v(p2e)=$&half fall=21
+meas tran th when v(p2e)=$&half fall=24
+meas tran va find outd at=$&ta
+meas tran vb find outd at=$&tb
+meas tran vc find outd at=$&tc
+meas tran vd find outd at=$&td
+meas tran ve find outd at=$&te
+meas tran vf find outd at=$&tf
+meas tran vg find outd at=$&tg
+meas tran vh find outd at=$&th
+
+* ERRORS
+let rise = 1000 * abs(va - vb)
+let fall = 1000 * abs(vc - vd)
+let error = rise
+if fall > rise
+  let error = fall
+end
+let fsrise = 1000 * abs(ve - vf)
+let fsfall = 1000 * abs(vg - vh)
+let fullscale = fsrise
+if fsfall > fsrise
+  let fullscale = fsfall
+end
+echo "held_pos_v = $&vb"
+echo "held_neg_v = $&vd"
+echo "error_mv = $&error"
+echo "fullscale_error_mv = $&fullscale"
+.endc
+.end

@@ -1,0 +1,64 @@
+WELSH trim range, codes 0, +15 and -16 with a zero input
+.include $ROOT/cells/welsh_sha.spice
+.include $ROOT/benches/harness.spice
+.option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vcm vcms 0 0.6
+rvcm vcms vcm 10
+xib ibias vddb 0 welsh_bench_ibias
+
+* ZERO INPUT
+xsp vcm inp welsh_bench_source
+xsn vcm inn welsh_bench_source
+vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+xck clks clk vddb 0 welsh_bench_clock
+
+* CODES
+* Code 0 for four clocks, then +15 and -16 for three each. Pins change 10 ns into a sample phase,
+* while the trim cells sit at the code-0 pattern.
+vt4 trim4 0 pwl(0 0 710n 0 711n {vdd})
+vt3 trim3 0 pwl(0 0 410n 0 411n {vdd} 710n {vdd} 711n 0)
+vt2 trim2 0 pwl(0 0 410n 0 411n {vdd} 710n {vdd} 711n 0)
+vt1 trim1 0 pwl(0 0 410n 0 411n {vdd} 710n {vdd} 711n 0)
+vt0 trim0 0 pwl(0 0 410n 0 411n {vdd} 710n {vdd} 711n 0)
+
+* DEVICE UNDER TEST
+xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha
+xlp outp vcm p2e vddb 0 welsh_bench_load
+xln outn vcm p2e vddb 0 welsh_bench_load
+
+.control
+save v(vdd) v(outp) v(outn) v(p2e)
+tran 0.2n 1.02u 0 5n
+let outd = v(outp) - v(outn)
+
+let half = 0.5 * v(vdd)[0]
+meas tran tzero when v(p2e)=$&half fall=5
+meas tran tup when v(p2e)=$&half fall=8
+meas tran tdown when v(p2e)=$&half fall=11
+meas tran vzero find outd at=$&tzero
+meas tran vup find outd at=$&tup
+meas tran vdown find outd at=$&tdown
+
+* RANGE
+* The gain of the S/H is one, so output shifts are input-referred as they stand. Each direction is
+* signed by the span from -16 to +15, so a code that moves the wrong way gives a negative range.
+let sense = (vup - vdown) / abs(vup - vdown)
+let up = 1000 * sense * (vup - vzero)
+let down = 1000 * sense * (vzero - vdown)
+let range = up
+if down < up
+  let range = down
+end
+let step = 1000 * abs(vup - vdown) / 31
+let offset = 1000 * vzero
+echo "offset_code0_mv = $&offset"
+echo "up_mv = $&up"
+echo "down_mv = $&down"
+echo "step_mv = $&step"
+echo "range_mv = $&range"
+.endc
+.end

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of WELSH was reviewed before any circuit was drawn, by reviewers who had only the
+specification, the locked limits and the plan. They worked concrete cases through it and reported
+the faults they could show. A second review of the plan followed the first circuit. Each case below
+was fixed in the plan or the circuit, and the last column names the run that keeps it covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 32-sample trim search per code in ngspice costs about 840 CPU-minutes for the offset row
+       alone, far beyond the CI budget.
+     - serious
+     - One transient steps the trim code once per clock and reads one settled hold per code
+       (0, +15 and -16, then the estimate and its neighbours). The chosen code is applied at the
+       row's corner in a second short transient. ngspice devices are silent in transient, so the
+       32-sample average is exercised on the model and in the unit tests of the trim program.
+     - Bench ``offset``. CPU time: see below.
+   * - R2
+     - With a permanent 1 pF load in sample, the op-amp drives about 3.4 pF and the sample-phase
+       margin at ss_cold falls to about 41 degrees.
+     - serious
+     - The next-stage load is switched in only during hold. Second-stage gm at least 4.3 mS and
+       S_fb at most 150 ohm at ss_cold.
+     - Row ``phase_margin_sample`` at every corner, with the load switched off in sample.
+   * - R3
+     - At power-up the outputs and summing nodes can sit at 0 V with the input pair off, a stable
+       state the CMFB cannot leave.
+     - serious
+     - A start-up device pulls the first-stage outputs down while the output common mode is low.
+     - Bench ``powerup``, case ``stuck`` (outputs and summing nodes started at 0 V).
+   * - R4
+     - A wide-swing mirror biased from its own outputs has a zero-current state.
+     - serious
+     - ``welsh_bias`` is self-biased from the IBIAS branch. The testbench feeds IBIAS from a PMOS
+       mirror on the ramped supply.
+     - Bench ``powerup``, case ``ramp``, which prints the time each bias reaches 90%.
+   * - R5
+     - A 100 ohm S_fb brings the summing node to about 0.7 pF and the noise at ss_hot over 250 uV.
+     - moderate
+     - Summing-node capacitance budgeted at 0.4 pF together with S_fb, Cc of 4 pF.
+     - Bench ``noise``, which prints the sample and hold parts.
+   * - R6
+     - A 0.8 V step at the output would mean holding +-0.8 V, outside the swing at 1.14 V.
+     - moderate
+     - The input steps by 0.8 V between samples, so the held output alternates between -0.4 V and
+       +0.4 V. A full-scale case is printed beside it.
+     - Bench ``settle``.
+   * - R7
+     - At full scale the CMFB pairs cannot follow the outputs at ss_cold, and a trim that switched
+       common-mode current would walk the output common mode during hold.
+     - moderate
+     - The CMFB pairs see half the swing through rppd dividers. The trim keeps its common-mode
+       current constant in both phases for every code.
+     - Bench ``loop_cm`` at rest and with a full-scale held output.
+   * - 2.1
+     - The main figure, SFDR after extraction, is never measured. Layout coupling could cost
+       several dB while the only extracted row, the core loop margin, still passes.
+     - serious
+     - An SFDR row is planned for the configuration of the drawn core, running the sfdr bench
+       on welsh_sha with the extracted core.
+     - Not built yet (the core is not drawn). Listed in ``signoff/pending``.
+   * - 2.2
+     - Outputs are valid at the end of p2, but p2 is not a port. A next stage with its own clock
+       generator may sample after S_flip opens or after S_fb starts to collapse the output.
+     - serious
+     - The clock generator makes an early hold phase, P2E, which falls before p2. WELSH exports
+       it, and the next stage must stop sampling on its falling edge.
+     - Every transient bench loads the outputs through a switch on P2E and reads the held value
+       where P2E falls.
+   * - 2.3
+     - No row checks that the gain is one, or even positive. INL removes the slope, and SFDR,
+       settling and offset are blind to gain and polarity.
+     - serious
+     - The staircase fit reports its signed slope.
+     - Own row ``gain``, 0.995 to 1.005 at every corner.
+   * - 2.4
+     - Integrating the output noise in sample misses the charge frozen on the capacitors, so the
+       noise reads far too low.
+     - serious
+     - The sample part is the noise of the frozen summing-node charge, C1 (VS - VB) + C2 (VS - VA)
+       + Cin VS, divided by C1, added in power to the hold output noise.
+     - Bench ``noise``.
