@@ -3,8 +3,9 @@
 
 * IBIAS SOURCE
 * The reference is ideal, the mirror is not, so the pin sees a real PMOS output on a ramping supply.
+* The reference scales with the supply up to its 20 uA at vdd, so it forces nothing into an unpowered chip.
 .subckt welsh_bench_ibias IBIAS VDD VSS
-iref ref VSS dc 20u
+gref ref VSS VDD VSS {20u/vdd}
 xmref ref ref VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 xmout IBIAS ref VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 .ends welsh_bench_ibias

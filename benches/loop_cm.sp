@@ -33,6 +33,13 @@ xlp outp vcm vdd vdd 0 welsh_bench_load
 xln outn vcm vdd vdd 0 welsh_bench_load
 
 .control
+* OPERATING POINT
+* A start-up device left on means a false balance, and no margin is printed from it.
+op
+let start = v(xloop.xamp.start)
+let cm = 0.5 * (v(oap) + v(oan))
+echo "start_v = $&start"
+echo "output_cm_v = $&cm"
 * AT REST
 alter vprp acmag = 0.5
 alter vprn acmag = 0.5
@@ -87,6 +94,8 @@ let worst = rest
 if fullscale < rest
   let worst = fullscale
 end
-echo "pm_deg = $&worst"
+if op1.start < 0.1
+  echo "pm_deg = $&worst"
+end
 .endc
 .end

@@ -32,6 +32,13 @@ xlp outp vcm 0 vdd 0 welsh_bench_load
 xln outn vcm 0 vdd 0 welsh_bench_load
 
 .control
+* OPERATING POINT
+* A start-up device left on means a false balance, and no margin is printed from it.
+op
+let start = v(xloop.xamp.start)
+let cm = 0.5 * (v(oap) + v(oan))
+echo "start_v = $&start"
+echo "output_cm_v = $&cm"
 ac dec 40 1k 10G
 let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 alter vprp acmag = 0
@@ -51,6 +58,8 @@ let pm = 180 + phase
 let ugf_mhz = crossover / 1e6
 echo "gain_db = $&dc_gain_db"
 echo "crossover_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
+if op1.start < 0.1
+  echo "pm_deg = $&pm"
+end
 .endc
 .end

@@ -78,7 +78,7 @@ class NgspiceHolds:
 
         measures = []
         for index, cycle in enumerate(c for read in reads for c in read):
-            measures.append(f"meas tran t{index} when v(p2e)={self.vdd / 2} fall={cycle + 2}")
+            measures.append(f"meas tran t{index} when v(p2e)={self.vdd / 2} fall={cycle + 1}")
             measures.append(f"meas tran h{index} find outd at=$&t{index}")
             measures.append(f'echo "held_{index} = $&h{index}"')
 
@@ -98,7 +98,7 @@ class NgspiceHolds:
             "xib ibias vddb 0 welsh_bench_ibias",
             "xsp vcm inp welsh_bench_source",
             "xsn vcm inn welsh_bench_source",
-            f"vclk clks 0 pulse(0 {self.vdd} 0 0.5n 0.5n 49.5n {PERIOD_NS}n)",
+            f"vclk clks 0 pulse({self.vdd} 0 50n 0.5n 0.5n 49.5n {PERIOD_NS}n)",
             "xck clks clk vddb 0 welsh_bench_clock",
             *sources,
             "xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha",

@@ -18,7 +18,7 @@ vinp inps 0 pulse({start*(0.6+level/2)} {0.6+level/2} 0 2u 2u 1 2)
 vinn inns 0 pulse({start*(0.6-level/2)} {0.6-level/2} 0 2u 2u 1 2)
 xsp inps inp welsh_bench_source
 xsn inns inn welsh_bench_source
-vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 xck clks clk vdd 0 welsh_bench_clock
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -38,40 +38,37 @@ xln outn vcm p2e vdd 0 welsh_bench_load
 .control
 save v(outp) v(outn) v(vdd) v(xdut.vbn) v(xdut.vbp) i(vib) i(vdd)
 let worst = 0
-foreach case ramp stuck
-  if $case eq stuck
+let case = 1
+while case <= 2
+  * Case 1 ramps the supply, case 2 starts with the supply up and the held nodes at 0 V.
+  if case = 2
     alterparam start = 1
     reset
   end
   tran 0.2n 6u 0 5n
   let outd = v(outp) - v(outn)
+  let last = length(v(vdd)) - 1
+  let vnom = v(vdd)[last]
 
-  * SUPPLY AT 90 PERCENT
-  let vnom = v(vdd)[length(v(vdd)) - 1]
-  let v90 = 0.9 * vnom
+  * SUPPLY AND BIAS AT 90 PERCENT
   let t90 = 0
-  if $case eq ramp
+  if case = 1
+    let v90 = 0.9 * vnom
     meas tran tsupply when v(vdd)=$&v90 rise=1
     let t90 = tsupply
-  end
-
-  * BIAS AT 90 PERCENT
-  if $case eq ramp
-    let vbnfinal = v(xdut.vbn)[length(v(vdd)) - 1]
-    let vbpfinal = vnom - v(xdut.vbp)[length(v(vdd)) - 1]
-    let ibfinal = i(vib)[length(v(vdd)) - 1]
-    let vbn90 = 0.9 * vbnfinal
-    let ib90 = 0.9 * ibfinal
-    let vsg90 = 0.9 * vbpfinal
+    let vbn90 = 0.9 * v(xdut.vbn)[last]
+    let ib90 = 0.9 * i(vib)[last]
+    let vsg90 = 0.9 * (vnom - v(xdut.vbp)[last])
     meas tran tvbn when v(xdut.vbn)=$&vbn90 rise=1
     meas tran tib when i(vib)=$&ib90 rise=1
-    meas tran tvbp when v(vdd,xdut.vbp)=$&vsg90 rise=1
+    let vsgp = v(vdd) - v(xdut.vbp)
+    meas tran tvbp when vsgp=$&vsg90 rise=1
     let tvbn_us = 1e6 * (tvbn - t90)
     let tib_us = 1e6 * (tib - t90)
     let tvbp_us = 1e6 * (tvbp - t90)
-    echo "$case""_ibias_us = $&tib_us"
-    echo "$case""_vbn_us = $&tvbn_us"
-    echo "$case""_vbp_us = $&tvbp_us"
+    echo "ramp_ibias_us = $&tib_us"
+    echo "ramp_vbn_us = $&tvbn_us"
+    echo "ramp_vbp_us = $&tvbp_us"
   end
 
   * HELD OUTPUT
@@ -92,11 +89,17 @@ foreach case ramp stuck
     let settled = 1
   end
   let settled_us = 1e6 * settled
-  echo "$case""_final_v = $&final"
-  echo "$case""_settled_us = $&settled_us"
+  if case = 1
+    echo "ramp_final_v = $&final"
+    echo "ramp_settled_us = $&settled_us"
+  else
+    echo "stuck_final_v = $&final"
+    echo "stuck_settled_us = $&settled_us"
+  end
   if settled_us > worst
     let worst = settled_us
   end
+  let case = case + 1
 end
 echo "settled_us = $&worst"
 .endc

@@ -65,8 +65,7 @@ vinn inns 0 pwl(
 + 5025n 0.3500 5026n 0.8500
 + )
 vclk clks 0 pwl(
-+ 0 0
-+ 0n 0 0.5n {vdd} 50n {vdd} 50.5n 0
++ 0 {vdd} 50n {vdd} 50.5n 0
 + 100n 0 100.5n {vdd} 150n {vdd} 150.5n 0
 + 200n 0 200.5n {vdd} 250n {vdd} 250.5n 0
 + 300n 0 300.5n {vdd} 350n {vdd} 350.5n 0
@@ -111,14 +110,14 @@ tran 0.2n 6.12u 0 5n
 let outd = v(outp) - v(outn)
 
 let half = 0.5 * v(vdd)[0]
-meas tran ta when v(p2e)=$&half fall=12
-meas tran tb when v(p2e)=$&half fall=14
-meas tran tc when v(p2e)=$&half fall=15
-meas tran td when v(p2e)=$&half fall=17
-meas tran te when v(p2e)=$&half fall=20
-meas tran tf when v(p2e)=$&half fall=22
-meas tran tg when v(p2e)=$&half fall=21
-meas tran th when v(p2e)=$&half fall=24
+meas tran ta when v(p2e)=$&half fall=11
+meas tran tb when v(p2e)=$&half fall=13
+meas tran tc when v(p2e)=$&half fall=14
+meas tran td when v(p2e)=$&half fall=16
+meas tran te when v(p2e)=$&half fall=19
+meas tran tf when v(p2e)=$&half fall=21
+meas tran tg when v(p2e)=$&half fall=20
+meas tran th when v(p2e)=$&half fall=23
 meas tran va find outd at=$&ta
 meas tran vb find outd at=$&tb
 meas tran vc find outd at=$&tc

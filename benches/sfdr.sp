@@ -18,7 +18,7 @@ vinp inps 0 sin(0.6 {amp} {fin})
 vinn inns 0 sin(0.6 {-amp} {fin})
 xsp inps inp welsh_bench_source
 xsn inns inn welsh_bench_source
-vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n {1/fs})
+vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n {1/fs})
 xck clks clk vddb 0 welsh_bench_clock
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -43,7 +43,7 @@ let half = 0.5 * v(vdd)[0]
 shell rm -f held.txt
 let k = 1
 while k <= 64
-  let edge = k + 4
+  let edge = k + 3
   meas tran tk when v(p2e)=$&half fall=$&edge
   meas tran hk find outd at=$&tk
   echo "$&k $&hk" >> held.txt
@@ -51,8 +51,8 @@ while k <= 64
 end
 
 * POWER
-meas tran t0 when v(p2e)=$&half fall=5
-meas tran t1 when v(p2e)=$&half fall=68
+meas tran t0 when v(p2e)=$&half fall=4
+meas tran t1 when v(p2e)=$&half fall=67
 meas tran iavg avg i(vdd) from=$&t0 to=$&t1
 let power = -1000 * iavg * v(vdd)[0]
 echo "power_mw = $&power"

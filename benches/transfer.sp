@@ -52,7 +52,7 @@ vinn inns 0 pwl(
 + )
 xsp inps inp welsh_bench_source
 xsn inns inn welsh_bench_source
-vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 xck clks clk vddb 0 welsh_bench_clock
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -77,7 +77,7 @@ let half = 0.5 * v(vdd)[0]
 shell rm -f staircase.txt
 let j = 0
 while j <= 16
-  let edge = j + 4
+  let edge = j + 3
   meas tran tk when v(p2e)=$&half fall=$&edge
   let tin = tk - 60n
   meas tran xk find ind at=$&tin

@@ -13,7 +13,7 @@ xib ibias vddb 0 welsh_bench_ibias
 * ZERO INPUT
 xsp vcm inp welsh_bench_source
 xsn vcm inn welsh_bench_source
-vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 xck clks clk vddb 0 welsh_bench_clock
 
 * CODES
@@ -36,9 +36,9 @@ tran 0.2n 1.02u 0 5n
 let outd = v(outp) - v(outn)
 
 let half = 0.5 * v(vdd)[0]
-meas tran tzero when v(p2e)=$&half fall=5
-meas tran tup when v(p2e)=$&half fall=8
-meas tran tdown when v(p2e)=$&half fall=11
+meas tran tzero when v(p2e)=$&half fall=4
+meas tran tup when v(p2e)=$&half fall=7
+meas tran tdown when v(p2e)=$&half fall=10
 meas tran vzero find outd at=$&tzero
 meas tran vup find outd at=$&tup
 meas tran vdown find outd at=$&tdown
