@@ -61,6 +61,8 @@ meas ac crossover when loopdb=0 fall=1
 meas ac phase find loopph at=$&crossover
 let rest = 180 + phase
 let rest_mhz = crossover / 1e6
+echo "rest_crossover_mhz = $&rest_mhz"
+echo "rest_pm_deg = $&rest"
 
 * FULL-SCALE HOLD
 alterparam held = 0.5
@@ -86,12 +88,10 @@ meas ac phase find loopph at=$&crossover
 let fullscale = 180 + phase
 let fullscale_mhz = crossover / 1e6
 
-echo "rest_crossover_mhz = $&rest_mhz"
-echo "rest_pm_deg = $&rest"
 echo "fullscale_crossover_mhz = $&fullscale_mhz"
 echo "fullscale_pm_deg = $&fullscale"
-let worst = rest
-if fullscale < rest
+let worst = ac2.rest
+if fullscale < ac2.rest
   let worst = fullscale
 end
 if op1.start < 0.1
