@@ -1,6 +1,6 @@
 * welsh_core with the op-amp outputs brought out to a loop probe, OA* on the amplifier side and
 * OUT* on the feedback side. The rest repeats welsh_core device for device and must follow it.
-* ROP and RON hold the DC point of the floating summing nodes in hold through 1 Tohm, at a
+* ROP and RON hold the DC point of the floating summing nodes in hold through 1 Gohm, at a
 * differential output of HELD volts.
 .include $ROOT/cells/welsh_opamp.spice
 .include $ROOT/cells/welsh_cmfb.spice
@@ -40,6 +40,6 @@ cwon OUTN VSS 30f
 * DC POINT
 vhp OUTP HP dc {held/2}
 vhn OUTN HN dc {-held/2}
-rop HP SUMP 1e12
-ron HN SUMN 1e12
+rop HP SUMP 1e9
+ron HN SUMN 1e9
 .ends welsh_loop

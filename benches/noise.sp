@@ -29,6 +29,13 @@ xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 wel
 xlp outp vcm p2e vddb 0 welsh_bench_load
 xln outn vcm p2e vddb 0 welsh_bench_load
 
+* DC POINT OF THE HOLD PHASE
+* In hold the summing nodes float, so 1 Gohm from each output gives them the DC point they would
+* have kept from the sample phase, well ahead of the 1 Tohm shunt to ground. Its noise is negligible above 100 kHz.
+rholdp outp xdut.xcore.sump 1e9
+rholdn outn xdut.xcore.sumn 1e9
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.sump)=0.6 v(xdut.xcore.sumn)=0.6
+
 * SAMPLED CHARGE
 * What the hold phase keeps of the sample phase is the charge frozen on each summing node,
 * C1 (VS - VB) + C2 (VS - VA) + Cin VS, which reaches the output divided by C1. C2 equals C1, and

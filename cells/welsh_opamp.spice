@@ -20,10 +20,18 @@ XM11 OUTP VCASS SNKP VSS sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.
 XM12 OUTN VCASS SNKN VSS sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matches XM11
 
 * MILLER COMPENSATION
-XR1 X1P ZP VSS rppd w=2u l=1.2u b=0 $ about 1/gm of XM7, pushes the zero out of the right half plane
-XR2 X1N ZN VSS rppd w=2u l=1.2u b=0 $ matches XR1
-XC1 ZP OUTP cap_cmim w=51.6u l=51.6u $ 4.0 pF sets GBW with the pair's gm and the noise budget
-XC2 ZN OUTN cap_cmim w=51.6u l=51.6u $ matches XC1
+* The zero of XR1 with XC1 sits below the output pole, which damps the noise peak of the
+* sample loop. Keep XR1 at or under 2.7u, because a longer one leaves a slow doublet that
+* breaks hold settling at ss_hot.
+XR1 X1P ZP VSS rppd w=2u l=2.7u b=0 $ about 1.9/gm of XM7, zero near 65 MHz
+XR2 X1N ZN VSS rppd w=2u l=2.7u b=0 $ matches XR1
+XC1 ZP OUTP cap_cmim w=68.28u l=68.28u $ 7.0 pF narrows the noise bandwidth, hold still settles at ss_hot
+XC2 ZN OUTN cap_cmim w=68.28u l=68.28u $ matches XC1
+
+* OUTPUT CAPACITOR
+* Everything else on the outputs sits behind a switch or XR1, so without XC3 the output noise
+* in hold spreads out to several GHz.
+XC3 OUTP OUTN cap_cmim w=36.46u l=36.46u $ 2.0 pF, 4 pF per side for the differential noise
 
 * CASCODE BIASES
 * The input cascode gate rides on the tail node, so the pair keeps its drain
@@ -36,14 +44,16 @@ XR4 VCASS NSNK VSS rppd w=0.5u l=38u b=0 $ 0.2 V, leaves the sinks 0.18 V of dra
 XM16 NSNK NSNK VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half a bias unit, 10 uA
 
 * START-UP
-* DET rises only while both outputs sit below the detector threshold, which
-* tracks the NMOS threshold like the input pair does. Two inverters square up
-* the decision, and START then pulls both first-stage outputs down hard enough
-* to beat the loads at any CMG, which turns the second stage on. A DC operating
-* point can land on an unstable balance of this loop with START half on, so
-* check the state from a transient.
-XM17 DET OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short L for a high threshold, beats XM19 above about 0.42 V
-XM18 DET OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XM17
+* XM26 and XM27 sink one bias unit from X1P and X1N at all times, which the
+* loads must supply. With the outputs below VCM the CMFB steers its diode
+* current off, so the sinks win, pull X1 down and turn the second stage on.
+* This holds whatever the input common mode, so the DC state is unique and a
+* starved input pair cannot hold the outputs low.
+* DET and START only speed up power-up. DET rises while both outputs sit
+* below about 0.35 V, two inverters square up the decision and START pulls
+* X1P and X1N down hard.
+XM17 DET OUTP VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L, beats XM19 above about 0.35 V, below any output in use
+XM18 DET OUTN VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XM17
 XM19 DET VBP VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one trim unit, 0.28 uA
 XM22 DETB DET VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, no static current in operation
 XM23 DETB DET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
@@ -51,6 +61,8 @@ XM24 START DETB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XM25 START DETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
 XM20 X1P START VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks well above the largest load current
 XM21 X1N START VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM20
+XM26 X1P VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one bias unit, twice the largest trim current
+XM27 X1N VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches XM26
 
 * WIRING
 CW1 INP VSS 10f $ estimated wire load

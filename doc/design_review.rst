@@ -5,6 +5,8 @@ The plan of WELSH was reviewed before any circuit was drawn, by reviewers who ha
 specification, the locked limits and the plan. They worked concrete cases through it and reported
 the faults they could show. A second review of the plan followed the first circuit. Each case below
 was fixed in the plan or the circuit, and the last column names the run that keeps it covered.
+The changes made since (the exported P2E phase, the always-on sinks of the op-amp, the CMFB on the
+averaged outputs and the capacitor across the outputs) have not yet had a review of their own.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +30,18 @@ was fixed in the plan or the circuit, and the last column names the run that kee
      - With a permanent 1 pF load in sample, the op-amp drives about 3.4 pF and the sample-phase
        margin at ss_cold falls to about 41 degrees.
      - serious
-     - The next-stage load is switched in only during hold. Second-stage gm at least 4.3 mS and
-       S_fb at most 150 ohm at ss_cold.
+     - The next-stage load is switched in only during hold. Second-stage gm at least 4.3 mS. S_fb
+       was later raised to about 800 ohm to filter the op-amp noise that the summing node freezes,
+       which the sample-phase margin was found to allow.
      - Row ``phase_margin_sample`` at every corner, with the load switched off in sample.
    * - R3
      - At power-up the outputs and summing nodes can sit at 0 V with the input pair off, a stable
        state the CMFB cannot leave.
      - serious
      - A start-up device pulls the first-stage outputs down while the output common mode is low.
+       It regulated the outputs at its own threshold in sample, so always-on sinks of one bias
+       unit on the first-stage outputs now make the DC state unique, and the detector only speeds
+       up power-up.
      - Bench ``powerup``, case ``stuck`` (outputs and summing nodes started at 0 V).
    * - R4
      - A wide-swing mirror biased from its own outputs has a zero-current state.
@@ -46,7 +52,8 @@ was fixed in the plan or the circuit, and the last column names the run that kee
    * - R5
      - A 100 ohm S_fb brings the summing node to about 0.7 pF and the noise at ss_hot over 250 uV.
      - moderate
-     - Summing-node capacitance budgeted at 0.4 pF together with S_fb, Cc of 4 pF.
+     - Summing-node capacitance budgeted at 0.4 pF together with S_fb. The plan's formula left out
+       the second stage, so Cc is now 7 pF, 2 pF sits across the outputs and S_fb is smaller.
      - Bench ``noise``, which prints the sample and hold parts.
    * - R6
      - A 0.8 V step at the output would mean holding +-0.8 V, outside the swing at 1.14 V.
@@ -58,9 +65,10 @@ was fixed in the plan or the circuit, and the last column names the run that kee
      - At full scale the CMFB pairs cannot follow the outputs at ss_cold, and a trim that switched
        common-mode current would walk the output common mode during hold.
      - moderate
-     - The CMFB pairs see half the swing through rppd dividers. The trim keeps its common-mode
-       current constant in both phases for every code.
-     - Bench ``loop_cm`` at rest and with a full-scale held output.
+     - The CMFB senses the average of the outputs, so it sees no differential swing. The trim keeps
+       its common-mode current constant in both phases for every code.
+     - Bench ``cmfb`` (sensing gain at full scale against rest, own row ``cmfb_sensing``) and
+       bench ``loop_cm`` at rest and with a full-scale held output.
    * - 2.1
      - The main figure, SFDR after extraction, is never measured. Layout coupling could cost
        several dB while the only extracted row, the core loop margin, still passes.

@@ -4,31 +4,50 @@
 
 The noise bench on the first cut read 397 uV at tt against the specification's 250 uV, with
 333 uV from the sample phase and 216 uV from the hold phase. The sample phase of that run sat on
-the false balance of the start-up detector (see startup-balance.md). With that fixed it read
-271 uV in sample and 217 uV in hold, 347 uV in all.
+the false balance of the start-up detector (see startup-balance.md), and later runs showed that
+the DC solve of the noise bench landed on a wrong state more than once, so several early figures
+were not of the working circuit.
 
 ## Cause
 
-Both parts are far above the plan's estimate of 205 uV, whose formula counted only the first
-stage of the op-amp.
+The plan's estimate of 205 uV counted only the first stage of the op-amp.
 
 - In sample the summing nodes freeze the op-amp output noise with the noise gain
-  (C1 + C2 + Cin)/C1 of about 2.4. About half of that comes from the second stage (XM7/XM8, the
-  sinks and their cascodes, and the nulling resistors), whose output noise spreads up to the
-  output pole, far beyond the loop crossover. S_fb's own kT/C on the summing node is about a fifth.
-- In hold about 63% comes from the first stage, input pair and loads in equal shares. The loop
-  gain of the hold phase showed a zero near 90 MHz from a nulling resistor of about 425 ohm, twice
-  1/gm of the second stage, so the loop gain flattened above the crossover and widened the
-  noise bandwidth.
+  (C1 + C2 + Cin)/C1 of about 2.4, on top of S_fb's own kT/C of the summing node. The second
+  stage (XM7/XM8, the sinks and their cascodes, the nulling resistors) led, because its output
+  noise spreads far beyond the loop crossover.
+- In hold the output had no capacitance that was not behind a switch or a nulling resistor, so
+  its noise spread out to several GHz (over half of it above 1 GHz).
+- ngspice misreports the per-device totals of these models in the integrated noise plot. A first
+  breakdown of the hold part that named the first stage as the leader came from those totals and
+  was wrong. Summing the named noise sources gives totals that match the plot's total.
 
 ## Attempts
 
-1. S_fb cut to NMOS 16/0.28 um (about 250 ohm), so that its resistance with the summing node
-   filters the op-amp output noise. Noise at tt fell only from 271 to 259 uV in sample, and the
-   static transfer at ss_cold got worse (INL 0.45 mV, gain 0.9946 against 0.26 mV and 0.9975).
-   Reverted.
+1. S_fb cut to NMOS 16/0.28 um, so its resistance filters the op-amp output noise. The sample part
+   fell only from 271 to 259 uV at tt, and the static transfer at ss_cold got worse. Reverted.
 2. Nulling resistors cut from rppd 2/3 um to 2/1.2 um, about 1/gm of the second stage. Hold noise
-   fell from 232 to 209 uV at tt and the hold margin stayed at 87 degrees. Kept.
+   fell from 232 to 209 uV at tt.
+3. A capacitor across the outputs (cap_cmim). 0.5 pF took the hold part from 209 to 150 uV at tt,
+   1.0 pF to 131 uV and 2.0 pF to about 102 uV.
+4. Cc of 6 pF took the sample part from 252 to 233 uV at tt. 8 pF, and 6.5 pF with the short
+   nulling resistor, broke hold settling at ss_hot (0.60 and 0.55 mV).
+5. Second stage 1.5 times wider (0.5 mW more) gave only about 7 uV and was dropped. Degenerated
+   first-stage loads gave 5 to 10 uV but moved the output common mode to 1.04 V at ss_hot, and a
+   1.5 times larger tail made the sample part worse. Neither was kept.
+6. With Cc at 7 pF, nulling resistors of 1.8, 2.4 and 3.0 um gave about the same noise at
+   ss_hot, but 2.4 um left a slow doublet that broke settling there (0.72 mV). 2.7 um with the
+   first second stage settles at 0.36 mV.
+7. S_fb at NMOS 8, 5 and 4 um took 3 to 10 uV off the sample part for 5 to 15 degrees of sample
+   margin. At 5 um (about 800 ohm) the whole sign-off run then found SFDR of 53 dB at ss_hot and
+   ss_cold, with the static transfer bent at the ends (INL 0.59 mV at ss_hot), where 16 um gives
+   76 and 70 dB. S_fb went back to 16 um.
 
-The row stays open. A larger Miller capacitor with more first-stage current, quieter loads and
-trim sources, and a lower noise gain are the next steps.
+## Fix
+
+Cc is 7 pF, the nulling resistors are rppd 2/2.7 um (zero near 65 MHz, below the output pole),
+a 2 pF cap_cmim sits across the outputs, and S_fb is NMOS 16/0.28 um with PMOS 4/0.13 um (about
+250 ohm). With the operating-point fixes of the noise bench (a 1 Gohm DC path to the floating
+summing nodes in hold), single-bench runs read 238 uV at tt, 247 uV at ss_hot, 211 uV at ss_cold
+and 239 uV at ff_cold. The margin at ss_hot is thin. The sample part now sits close to the
+summing node's own kT/C floor of about 141 uV at tt, so more margin would need larger capacitors.
