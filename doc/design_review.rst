@@ -25,7 +25,8 @@ averaged outputs and the capacitor across the outputs) have not yet had a review
        (0, +15 and -16, then the estimate and its neighbours). The chosen code is applied at the
        row's corner in a second short transient. ngspice devices are silent in transient, so the
        32-sample average is exercised on the model and in the unit tests of the trim program.
-     - Bench ``offset``. CPU time: see below.
+     - Bench ``offset``: one run takes 41 to 45 s on a loaded machine. The whole CI run took
+       17 min 47 s and 126 CPU-minutes on 8 cores (doc/runs/signoff-2026-12-23.md).
    * - R2
      - With a permanent 1 pF load in sample, the op-amp drives about 3.4 pF and the sample-phase
        margin at ss_cold falls to about 41 degrees.

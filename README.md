@@ -6,7 +6,9 @@ the pseudo flip-around technique with offset storage: in sample the op-amp sits 
 while the input capacitor C2 stores the input against the op-amp offset, with bottom-plate
 sampling on the early phase p1e; in hold the second capacitor C1 flips around the op-amp for a
 gain of one and the stored offset cancels. A 5-bit signed current trim, switched on only in hold,
-takes out the residual offset once on the tester.
+takes out the residual offset once on the tester. The technique follows "Design of Pseudo
+Flip-around Sample-Hold Circuit for 10-bit, 5-Msamples/Sec Pipeline ADC" (M. Santosh,
+K. Ch. Behera, S. C. Bose), sections II and III, made fully differential.
 
 ```
             +-------------------------- welsh_sha --------------------------+
@@ -43,7 +45,31 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23.md (`bash .ci/run` on a
+clean clone of commit 7066c90). All come from the schematic at the four locked corners (tt, ss_hot,
+ss_cold, ff_cold), with a 20-sample mismatch run for the offset. No layout is drawn yet, and the
+real-number model does not exist yet, so its rows are open.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 69.8 dB (84.5 dB at tt) | ss_cold |
+| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.45 mV | ss_hot |
+| Output noise, estimated from .noise of both phases | at most 250 uV | 247 uV | ss_hot |
+| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.29 mV | ff_cold |
+| Offset before trim, 20 mismatch samples | printed | 0.004 to 0.29 mV | |
+| Trim range at the input | at least 3.0 mV | 6.4 mV | ff_cold |
+| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 92.6, 80.5, 74.5 degrees | |
+| Power-up from zero supply | at most 5 us | 0.30 us | every corner |
+| Power | at most 3.0 mW | 1.83 mW | tt |
+| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.15 mV, 0.33 mV | tt, ss_hot |
+| Staircase gain (own row) | 0.995 to 1.005 | 0.9982 | ss_hot |
+| Model agreement | at most 2 dB | not built | |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
+silent in transient, so the bench adds the noise of the charge frozen in sample to the hold-phase
+output noise, both from .noise with the clock held. The clock generator rows (non-overlap, early
+phase, P2E lead, hold time, edges) and the CMFB sensing row of the project's own configuration
+pass at every corner as well.
 
 ## Use
 
