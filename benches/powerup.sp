@@ -72,8 +72,9 @@ while case <= 2
   end
 
   * HELD OUTPUT
-  * Read just before each rising CLK edge, while the hold is still valid. A final value away from
-  * the input counts as never settled, so a macro stuck at 0 V cannot pass.
+  * Read just before each rising CLK edge, while the hold is still valid, so the figure resolves
+  * one clock period. A final value away from the input counts as never settled, so a macro stuck
+  * at 0 V cannot pass.
   meas tran final find outd at=5.9999u
   let settled = 0
   let n = 1

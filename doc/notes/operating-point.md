@@ -21,3 +21,9 @@ timepoint converge and leaks only 0.6 pA per node. The DC paths of the loop and 
 now 1 Gohm, a thousand times stronger than the shunt, with their poles far below the lowest
 frequency that the benches read. With both changes and the unique DC state of the op-amp (see
 startup-balance.md), every operating point of the benches converged at the four corners.
+
+signoff still notes that several benches reach their operating point only through ngspice's
+transient fallback. The transient benches run warm-up cycles before they read anything, and the
+loop benches print START and the output common mode of their operating point and withhold the
+margin when START is on. In the run recorded in doc/runs, START was off and the common mode within
+12 mV of VCM in every loop bench.
