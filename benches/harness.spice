@@ -30,3 +30,31 @@ xc PLATE VCM cap_cmim w=25.8u l=25.8u
 .subckt welsh_bench_source SRC PIN
 rs SRC PIN 200
 .ends welsh_bench_source
+
+* MACRO IN ITS SURROUNDINGS
+* The deck supplies VDD (the macro alone, for its power), VDDB (bias mirror, clock buffer and next
+* stage), VCMS, the two input sources, the square clock and the trim pins.
+.subckt welsh_bench INPS INNS CLKS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN P2E VDD VDDB VCMS
+rvcm VCMS vcm 10
+xib ibias VDDB 0 welsh_bench_ibias
+xsp INPS inp welsh_bench_source
+xsn INNS inn welsh_bench_source
+xck CLKS clk VDDB 0 welsh_bench_clock
+xdut inp inn OUTP OUTN vcm clk ibias TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 P2E VDD 0 welsh_sha
+xlp OUTP vcm P2E VDDB 0 welsh_bench_load
+xln OUTN vcm P2E VDDB 0 welsh_bench_load
+.ends welsh_bench
+
+* CORE WITH ITS LOOP OPEN
+* welsh_core with its bias, zero input through the source impedance, and the next stage on OUTP
+* and OUTN with its switch at LOAD. OAP and OAN stay apart from OUTP and OUTN for a loop probe.
+.subckt welsh_bench_core OAP OAN OUTP OUTN P1E P1EB P1 P1B P2 P2B LOAD VDD VCMS
+rvcm VCMS vcm 10
+xib ibias VDD 0 welsh_bench_ibias
+xbias ibias vbn vbp VDD 0 welsh_bias
+xsp vcm inp welsh_bench_source
+xsn vcm inn welsh_bench_source
+xcore inp inn OUTP OUTN OAP OAN vcm P1E P1EB P1 P1B P2 P2B 0 0 0 0 0 vbn vbp VDD 0 welsh_core
+xlp OUTP vcm LOAD VDD 0 welsh_bench_load
+xln OUTN vcm LOAD VDD 0 welsh_bench_load
+.ends welsh_bench_core

@@ -1,12 +1,9 @@
 WELSH differential loop gain in sample, Middlebrook double injection at the op-amp outputs
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/loop.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcm vcms 0 0.6
-rvcm vcms vcm 10
-xib ibias vdd 0 welsh_bench_ibias
 
 * SAMPLE PHASE
 vp1e p1e 0 {vdd}
@@ -15,30 +12,34 @@ vp1 p1 0 {vdd}
 vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
-xsp vcm inp welsh_bench_source
-xsn vcm inn welsh_bench_source
 
-* LOOP AND PROBE
+* CORE AND PROBE
 * Differential injection: half the probe on each side, in antiphase.
-xloop oap oan outp outn inp inn vcm p1e p1eb p1 p1b p2 p2b ibias vdd 0 welsh_loop
+xloop oap oan outp outn p1e p1eb p1 p1b p2 p2b 0 vdd vcms welsh_bench_core
 vprp outp oap dc 0 ac 0.5
 vprn outn oan dc 0 ac -0.5
 iprp 0 oap dc 0 ac 0
 iprn 0 oan dc 0 ac 0
-* The start-up loop of the op-amp has a balance point with START half on, which a DC solve can land on.
-.nodeset v(xloop.xamp.start)=0 v(xloop.xamp.det)=0
-.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(xloop.sump)=0.6 v(xloop.sumn)=0.6
-xlp outp vcm 0 vdd 0 welsh_bench_load
-xln outn vcm 0 vdd 0 welsh_bench_load
+
+* DC POINT
+* S_fb ties the summing nodes to the outputs, and the next stage is switched off in sample.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(xloop.xcore.sump)=0.6 v(xloop.xcore.sumn)=0.6
+.nodeset v(xloop.xcore.xamp.start)=0 v(xloop.xcore.xamp.det)=0
 
 .control
 * OPERATING POINT
-* A start-up device left on means a false balance, and no margin is printed from it.
+* A start-up device left on, or a common mode away from VCM, is a false balance, and no margin
+* is printed from it.
 op
-let start = v(xloop.xamp.start)
+let start = v(xloop.xcore.xamp.start)
 let cm = 0.5 * (v(oap) + v(oan))
+let sumcm = 0.5 * (v(xloop.xcore.sump) + v(xloop.xcore.sumn))
+let good = (start lt 0.1) & (abs(cm - 0.6) lt 0.03) & (abs(sumcm - 0.6) lt 0.1)
 echo "start_v = $&start"
 echo "output_cm_v = $&cm"
+echo "sum_cm_v = $&sumcm"
+
+* LOOP GAIN
 ac dec 40 1k 10G
 let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 alter vprp acmag = 0
@@ -58,7 +59,7 @@ let pm = 180 + phase
 let ugf_mhz = crossover / 1e6
 echo "gain_db = $&dc_gain_db"
 echo "crossover_mhz = $&ugf_mhz"
-if op1.start < 0.1
+if op1.good
   echo "pm_deg = $&pm"
 end
 .endc

@@ -27,7 +27,4 @@ XM4 SRCR VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=3.4p ps=19.56u pd=1
 * op-amp, in bias units, so keep it with those sizes.
 XM7 CMG CMG VDD VDD sg13_lv_pmos w=12.3u l=0.75u ng=2 as=2.58p ad=2.09p ps=17.14u pd=12.98u $ 1:3.9, 12 units of load at the lower drain voltage of the loads
 XM8 REF REF VDD VDD sg13_lv_pmos w=12.3u l=0.75u ng=2 as=2.58p ad=2.09p ps=17.14u pd=12.98u $ matches XM7, balances the pair drains
-
-CW1 CMG VSS 10f $ estimated wire load
-CW2 SEN VSS 5f $ estimated wire load
 .ends welsh_cmfb

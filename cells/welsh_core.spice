@@ -6,11 +6,13 @@
 .include welsh_tgate_ref.spice
 .include welsh_caps.spice
 
-.subckt welsh_core INP INN OUTP OUTN VCM P1E P1EB P1 P1B P2 P2B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VBP VDD VSS
+.subckt welsh_core INP INN OUTP OUTN OAP OAN VCM P1E P1EB P1 P1B P2 P2B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VBP VDD VSS
 
 * AMPLIFIER
-* SUMN drives the non-inverting input, so OUTP closes the loop through SUMP
-xamp SUMN SUMP OUTP OUTN X1P X1N CMG VBN VBP VDD VSS welsh_opamp
+* SUMN drives the non-inverting input, so OUTP closes the loop through SUMP.
+* The op-amp drives OAP and OAN, which the macro joins to OUTP and OUTN. Keeping them apart
+* lets a loop probe sit between the amplifier and everything it drives.
+xamp SUMN SUMP OAP OAN X1P X1N CMG VBN VBP VDD VSS welsh_opamp
 xcmfb OUTP OUTN VCM CMG VBN VBP VDD VSS welsh_cmfb
 xtrim X1P X1N P2 P2B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VBN VDD VSS welsh_trim
 
@@ -31,14 +33,4 @@ xfln OUTN BN P2 P2B VDD VSS welsh_tgate_ref
 
 * CAPACITORS
 xcap SUMP AP BP SUMN AN BN welsh_caps
-
-* ESTIMATED WIRE LOAD
-cwsp SUMP VSS 15f
-cwsn SUMN VSS 15f
-cwap AP VSS 10f
-cwan AN VSS 10f
-cwbp BP VSS 10f
-cwbn BN VSS 10f
-cwop OUTP VSS 30f
-cwon OUTN VSS 30f
 .ends welsh_core

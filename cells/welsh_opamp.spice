@@ -63,12 +63,4 @@ XM20 X1P START VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XM21 X1N START VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XM20
 XM26 X1P VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one bias unit, twice the largest trim current
 XM27 X1N VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches XM26
-
-* WIRING
-CW1 INP VSS 10f $ estimated wire load
-CW2 INN VSS 10f $ estimated wire load
-CW3 X1P VSS 20f $ estimated wire load
-CW4 X1N VSS 20f $ estimated wire load
-CW5 OUTP VSS 30f $ estimated wire load
-CW6 OUTN VSS 30f $ estimated wire load
 .ends welsh_opamp
