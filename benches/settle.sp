@@ -7,8 +7,6 @@ WELSH hold settling, 0.8 V differential input steps with stretched holds as the 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcm vcms 0 0.6
-rvcm vcms vcm 10
-xib ibias vddb 0 welsh_bench_ibias
 
 * STIMULUS
 * The input alternates so each hold moves the output from zero to +-0.4 V, then +-0.5 V for the
@@ -90,22 +88,12 @@ vclk clks 0 pwl(
 + 5050n 0 5050.5n {vdd} 5100n {vdd} 5100.5n 0
 + 6100n 0 6100.5n {vdd}
 + )
-xsp inps inp welsh_bench_source
-xsn inns inn welsh_bench_source
-xck clks clk vddb 0 welsh_bench_clock
-vt4 trim4 0 0
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
 
 * DEVICE UNDER TEST
-xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha
-xlp outp vcm p2e vddb 0 welsh_bench_load
-xln outn vcm p2e vddb 0 welsh_bench_load
+xbench inps inns clks 0 0 0 0 0 outp outn p2e vdd vddb vcms welsh_bench
 
 .control
-save v(vdd) v(outp) v(outn) v(p2e)
+save v(vdd) v(outp) v(outn) v(p2e) v(xbench.xdut.xcore.xamp.tail)
 tran 0.2n 6.12u 0 5n
 let outd = v(outp) - v(outn)
 
@@ -140,6 +128,35 @@ let fullscale = fsrise
 if fsfall > fsrise
   let fullscale = fsfall
 end
+
+* COMMON MODE AND TAIL AT FULL SCALE
+* Read at the end of the sample phases between full-scale holds and where the full-scale holds end.
+let outc = 0.5 * (v(outp) + v(outn))
+let cmsample = 0
+let taillow = 1
+foreach tread 3499n 3599n 3699n 3799n 3899n
+  meas tran ck find outc at=$tread
+  meas tran vt find v(xbench.xdut.xcore.xamp.tail) at=$tread
+  if abs(ck - 0.6) > cmsample
+    let cmsample = abs(ck - 0.6)
+  end
+  if vt < taillow
+    let taillow = vt
+  end
+end
+let cmhold = 0
+foreach edge 19 20 21 22
+  meas tran tk when v(p2e)=$&half fall=$edge
+  meas tran ck find outc at=$&tk
+  if abs(ck - 0.6) > cmhold
+    let cmhold = abs(ck - 0.6)
+  end
+end
+let cmsample_mv = 1000 * cmsample
+let cmhold_mv = 1000 * cmhold
+echo "output_cm_sample_mv = $&cmsample_mv"
+echo "output_cm_hold_mv = $&cmhold_mv"
+echo "tail_vds_v = $&taillow"
 echo "held_pos_v = $&vb"
 echo "held_neg_v = $&vd"
 echo "error_mv = $&error"

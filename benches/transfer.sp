@@ -7,8 +7,6 @@ WELSH transfer, held output against a 17-step DC staircase
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcm vcms 0 0.6
-rvcm vcms vcm 10
-xib ibias vddb 0 welsh_bench_ibias
 
 * STAIRCASE
 * One level a clock, from -0.5 V to +0.5 V differential, each changed in the middle of the hold before its sample.
@@ -50,20 +48,10 @@ vinn inns 0 pwl(
 + 1675n 0.412500 1676n 0.381250
 + 1775n 0.381250 1776n 0.350000
 + )
-xsp inps inp welsh_bench_source
-xsn inns inn welsh_bench_source
 vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
-xck clks clk vddb 0 welsh_bench_clock
-vt4 trim4 0 0
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
 
 * DEVICE UNDER TEST
-xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha
-xlp outp vcm p2e vddb 0 welsh_bench_load
-xln outn vcm p2e vddb 0 welsh_bench_load
+xbench inps inns clks 0 0 0 0 0 outp outn p2e vdd vddb vcms welsh_bench
 
 .control
 save v(vdd) v(outp) v(outn) v(p2e) v(inps) v(inns)

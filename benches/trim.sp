@@ -7,14 +7,9 @@ WELSH trim range, codes 0, +15 and -16 with a zero input
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcm vcms 0 0.6
-rvcm vcms vcm 10
-xib ibias vddb 0 welsh_bench_ibias
 
-* ZERO INPUT
-xsp vcm inp welsh_bench_source
-xsn vcm inn welsh_bench_source
+* ZERO INPUT AND CLOCK
 vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
-xck clks clk vddb 0 welsh_bench_clock
 
 * CODES
 * Code 0 for four clocks, then +15 and -16 for three each. Pins change 10 ns into a sample phase,
@@ -26,9 +21,7 @@ vt1 trim1 0 pwl(0 0 410n 0 411n {vdd} 710n {vdd} 711n 0)
 vt0 trim0 0 pwl(0 0 410n 0 411n {vdd} 710n {vdd} 711n 0)
 
 * DEVICE UNDER TEST
-xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha
-xlp outp vcm p2e vddb 0 welsh_bench_load
-xln outn vcm p2e vddb 0 welsh_bench_load
+xbench vcms vcms clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench
 
 .control
 save v(vdd) v(outp) v(outn) v(p2e)

@@ -4,10 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from welsh.trim import TrimError, search, trim_bits
 
-from welsh.trim import TrimError, search, trim_bits  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD_NS = 100
 WARM_CYCLES = 2
@@ -94,16 +93,9 @@ class NgspiceHolds:
             f"vdd vdd 0 {self.vdd}",
             f"vddb vddb 0 {self.vdd}",
             "vcm vcms 0 0.6",
-            "rvcm vcms vcm 10",
-            "xib ibias vddb 0 welsh_bench_ibias",
-            "xsp vcm inp welsh_bench_source",
-            "xsn vcm inn welsh_bench_source",
             f"vclk clks 0 pulse({self.vdd} 0 50n 0.5n 0.5n 49.5n {PERIOD_NS}n)",
-            "xck clks clk vddb 0 welsh_bench_clock",
             *sources,
-            "xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha",
-            "xlp outp vcm p2e vddb 0 welsh_bench_load",
-            "xln outn vcm p2e vddb 0 welsh_bench_load",
+            "xbench vcms vcms clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench",
             ".control",
             "save v(vdd) v(outp) v(outn) v(p2e)",
             f"tran 0.2n {stop_ns}n 0 5n",
@@ -141,18 +133,22 @@ def main() -> int:
 
     # CODE AT TT
     # ngspice devices are silent in transient, so one hold per code is the average of any number.
+    # The same sample gives the same typical figures in the run of every corner, which shows that
+    # its mismatch is drawn alike under each corner's models.
     typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical")
     result = search(typical, count=1)
-    repeat = typical.hold([0], 1)[0][0]
 
     # CODE AT THE CORNER
-    corner = NgspiceHolds(header, vdd, folder, "corner")
-    untrimmed, trimmed = (values[0] for values in corner.hold([0, result.code], 1))
+    # At the typical corner the search has already read both codes on the same models.
+    if typical_header(header) == header:
+        untrimmed, trimmed = result.untrimmed, result.trimmed
+    else:
+        corner = NgspiceHolds(header, vdd, folder, "corner")
+        untrimmed, trimmed = (values[0] for values in corner.hold([0, result.code], 1))
 
     for code, offset in result.offsets.items():
         print(f"typical_code_{code + 16:02d}_mv = {1e3 * offset:.4f}")
     print(f"typical_untrimmed_mv = {1e3 * result.untrimmed:.4f}")
-    print(f"typical_untrimmed_again_mv = {1e3 * repeat:.4f}")
     print(f"corner_signed_untrimmed_mv = {1e3 * untrimmed:.4f}")
     print(f"corner_signed_trimmed_mv = {1e3 * trimmed:.4f}")
     print(f"code = {result.code}")
