@@ -10,6 +10,8 @@ xbias ibias vbn vbp vdd 0 welsh_bias
 
 * OUTPUTS
 * A common-mode step on top of a differential level, both from sources, so the sensing alone is seen.
+* At full scale each pair of the cell sees its own output two thirds of 0.25 V away from VCM, and the
+* gain read at CMG is the sum of both pairs.
 vc cm vcm dc 0
 vop outp cm dc 0
 von outn cm dc 0

@@ -36,7 +36,8 @@ rs SRC PIN 200
 * stage), VCMS, the two input sources, the square clock and the trim pins.
 .subckt welsh_bench INPS INNS CLKS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN P2E VDD VDDB VCMS
 rvcm VCMS vcm 10
-xib ibias VDDB 0 welsh_bench_ibias
+xib ibias_source VDDB 0 welsh_bench_ibias
+vib ibias_source ibias 0
 xsp INPS inp welsh_bench_source
 xsn INNS inn welsh_bench_source
 xck CLKS clk VDDB 0 welsh_bench_clock

@@ -29,67 +29,60 @@ vlinkp oap outp 0
 vlinkn oan outn 0
 
 * DC POINT OF THE HOLD PHASE
-* In hold the summing nodes float, so 100 Mohm from each output gives them the DC point they would
-* have kept from the sample phase, well ahead of the gate leakage of the input pair. Its pole sits
-* near 1 kHz, so its noise above 100 kHz is negligible.
-rholdp outp xnoise.xcore.sump 1e8
-rholdn outn xnoise.xcore.sumn 1e8
+* In hold the summing nodes float, so 1 Gohm from each output gives them the DC point they would
+* have kept from the sample phase. Its current noise reaches the output through C1 and adds about
+* 3 uV above 100 kHz, which is left in the figure. The summing-node common mode is printed below,
+* because junction and gate leakage through 1 Gohm could move it.
+rholdp outp xnoise.xcore.sump 1e9
+rholdn outn xnoise.xcore.sumn 1e9
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xnoise.xcore.sump)=0.6 v(xnoise.xcore.sumn)=0.6
 .nodeset v(xnoise.xcore.xamp.start)=0 v(xnoise.xcore.xamp.det)=0
 
 * SAMPLED CHARGE
 * What the hold phase keeps of the sample phase is the charge frozen on each summing node,
 * C1 (VS - VB) + C2 (VS - VA) + Cin VS, which reaches the output divided by C1. C2 equals C1, and
-* Cin/C1 is measured below on a second copy of the core.
+* Cin/C1 is measured below on the same core.
 bqp qp 0 v = (2 + cin_ratio) * v(xnoise.xcore.sump) - v(xnoise.xcore.bp) - v(xnoise.xcore.ap)
 bqn qn 0 v = (2 + cin_ratio) * v(xnoise.xcore.sumn) - v(xnoise.xcore.bn) - v(xnoise.xcore.an)
 
 * SUMMING-NODE CAPACITANCE
-* A second core sits at the sampling instant, S_fb open with the plates still on the input and
-* VCM. Its OUTP and OUTN follow the amplifier only at DC, through 1 Mohm into 1 uF, so the CMFB
-* still holds the common mode while the open-loop amplifier cannot Miller-multiply the switch.
-* Differential current into its summing nodes reads C1 + C2 + Cin, and a reference of the same
-* eight cap_cmim units reads C1 + C2 at this corner.
-xcin cinp cinn cfixp cfixn 0 {vdd} {vdd} 0 0 {vdd} 0 vdd vcms welsh_bench_core
-rfixp cinp cfixp 1meg
-rfixn cinn cfixn 1meg
-cfixp cfixp 0 1u
-cfixn cfixn 0 1u
-rcinp cinp xcin.xcore.sump 1e8
-rcinn cinn xcin.xcore.sumn 1e8
-icinp 0 xcin.xcore.sump dc 0 ac 0.5
-icinn 0 xcin.xcore.sumn dc 0 ac -0.5
-.nodeset v(cinp)=0.6 v(cinn)=0.6 v(cfixp)=0.6 v(cfixn)=0.6 v(xcin.xcore.sump)=0.6 v(xcin.xcore.sumn)=0.6
-.nodeset v(xcin.xcore.xamp.start)=0 v(xcin.xcore.xamp.det)=0
+* A differential AC current into the summing nodes in hold gives, from the summing-node and
+* output voltages, C1 + C2 + Cin and C1 (with the off switch S_fb) on this netlist. A reference
+* of the four cap_cmim units of C2 gives C2 at this corner.
+icinp 0 xnoise.xcore.sump dc 0 ac 0.5
+icinn 0 xnoise.xcore.sumn dc 0 ac -0.5
 xref1 cref 0 cap_cmim w=12.86u l=12.855u
 xref2 cref 0 cap_cmim w=12.86u l=12.855u
 xref3 cref 0 cap_cmim w=12.86u l=12.855u
 xref4 cref 0 cap_cmim w=12.86u l=12.855u
-xref5 cref 0 cap_cmim w=12.86u l=12.855u
-xref6 cref 0 cap_cmim w=12.86u l=12.855u
-xref7 cref 0 cap_cmim w=12.86u l=12.855u
-xref8 cref 0 cap_cmim w=12.86u l=12.855u
 iref 0 cref dc 0 ac 1
 rref cref 0 1e9
 
 .control
-* CAPACITANCE AT 1 MHZ
+* CAPACITANCE AT 10 MHZ
+* Near the hold crossover the summing node still moves, out of phase with the output, so
+* 0.5 / (j w) = Ctotal vS - C1 vO splits into its real and imaginary parts.
 op
-let cinstart = v(xcin.xcore.xamp.start)
-let cincm = 0.5 * (v(cinp) + v(cinn))
-let cinsum = 0.5 * (v(xcin.xcore.sump) + v(xcin.xcore.sumn))
-echo "cin_start_v = $&cinstart"
-echo "cin_sum_cm_v = $&cinsum"
-ac lin 1 1meg 1meg
-let ctotal = real(1 / (2 * pi * 1e6 * abs(v(xcin.xcore.sump) - v(xcin.xcore.sumn))))
-let cplates = real(1 / (2 * pi * 1e6 * abs(v(cref))))
-let cin = ctotal - cplates
-let ratio = 2 * cin / cplates
+ac lin 1 10meg 10meg
+let w = 2 * pi * 10e6
+let qreal = 0
+let qimag = -0.5 / w
+let vs = v(xnoise.xcore.sump)
+let vo = v(outp)
+let det = real(vs) * imag(vo) - imag(vs) * real(vo)
+let ctotal = (qreal * imag(vo) - qimag * real(vo)) / det
+let cone = (qreal * imag(vs) - qimag * real(vs)) / det
+let ctwo = real(1 / (w * abs(v(cref))))
+let cin = ctotal - cone - ctwo
+let ratio = cin / cone
 let cin_ff = 1e15 * cin
-let plates_pf = 1e12 * cplates
+let c1_pf = 1e12 * cone
+let c2_pf = 1e12 * ctwo
 echo "cin_ff = $&cin_ff"
-echo "c1_c2_pf = $&plates_pf"
+echo "c1_pf = $&c1_pf"
+echo "c2_pf = $&c2_pf"
 echo "cin_ratio = $&ratio"
+set cin_ff = "$&cin_ff"
 alterparam cin_ratio = $&ratio
 reset
 
@@ -133,7 +126,7 @@ echo "hold_tail_v = $&op2.hold_tail"
 let good = (op3.sample_start lt 0.1) & (op2.hold_start lt 0.1)
 let good = good & (abs(op3.sample_cm - 0.6) lt 0.03) & (abs(op2.hold_cm - 0.6) lt 0.03)
 let good = good & (abs(op3.sample_sum - 0.6) lt 0.05) & (abs(op2.hold_sum - 0.6) lt 0.05)
-let good = good & (op1.cinstart lt 0.1)
+let good = good & ($cin_ff gt 0) & ($cin_ff lt 1000)
 
 * TOTAL
 * The two parts come from independent moments of the cycle, so they add in power.

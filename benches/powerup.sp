@@ -9,43 +9,34 @@ WELSH power-up, supply ramp from zero and a start with outputs and summing nodes
 * and the clock buffer hang on the same supply, as they would on the chip.
 vdd vdd 0 pulse({start*vdd} {vdd} 0 2u 2u 1 2)
 vcm vcms 0 pulse({start*0.6} 0.6 0 2u 2u 1 2)
-rvcm vcms vcm 10
-vib ibias_m ibias 0
-xib ibias_m vdd 0 welsh_bench_ibias
 
 * STIMULUS
 vinp inps 0 pulse({start*(0.6+level/2)} {0.6+level/2} 0 2u 2u 1 2)
 vinn inns 0 pulse({start*(0.6-level/2)} {0.6-level/2} 0 2u 2u 1 2)
-xsp inps inp welsh_bench_source
-xsn inns inn welsh_bench_source
 vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
-xck clks clk vdd 0 welsh_bench_clock
-vt4 trim4 0 0
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
 
 * DEVICE UNDER TEST
-xdut inp inn outp outn vcm clk ibias trim4 trim3 trim2 trim1 trim0 p2e vdd 0 welsh_sha
-xlp outp vcm p2e vdd 0 welsh_bench_load
-xln outn vcm p2e vdd 0 welsh_bench_load
+xbench inps inns clks 0 0 0 0 0 outp outn p2e vdd vdd vcms welsh_bench
 
 * STUCK STATE
 * Held only through the operating point. With START at 0 the supply is 0 V there anyway.
-.ic v(outp)=0 v(outn)=0 v(xdut.xcore.sump)=0 v(xdut.xcore.sumn)=0
+.ic v(outp)=0 v(outn)=0 v(xbench.xdut.xcore.sump)=0 v(xbench.xdut.xcore.sumn)=0
 
 .control
-save v(outp) v(outn) v(vdd) v(xdut.vbn) v(xdut.vbp) i(vib) i(vdd)
+save v(outp) v(outn) v(vdd) v(xbench.xdut.vbn) v(xbench.xdut.vbp) v.xbench.vib#branch i(vdd)
 let worst = 0
 let case = 1
 while case <= 2
   * Case 1 ramps the supply, case 2 starts with the supply up and the held nodes at 0 V.
+  * The ramp case runs 1.7 us past the supply's 90% point and the other 2 us. A macro not settled
+  * by then fails, which is stricter than the row's 5 us and keeps both transients short.
+  let tstop = 3.5u
   if case = 2
     alterparam start = 1
     reset
+    let tstop = 2u
   end
-  tran 0.2n 6u 0 5n
+  tran 0.2n $&tstop 0 5n
   let outd = v(outp) - v(outn)
   let last = length(v(vdd)) - 1
   let vnom = v(vdd)[last]
@@ -56,12 +47,13 @@ while case <= 2
     let v90 = 0.9 * vnom
     meas tran tsupply when v(vdd)=$&v90 rise=1
     let t90 = tsupply
-    let vbn90 = 0.9 * v(xdut.vbn)[last]
-    let ib90 = 0.9 * i(vib)[last]
-    let vsg90 = 0.9 * (vnom - v(xdut.vbp)[last])
-    meas tran tvbn when v(xdut.vbn)=$&vbn90 rise=1
-    meas tran tib when i(vib)=$&ib90 rise=1
-    let vsgp = v(vdd) - v(xdut.vbp)
+    let vbn90 = 0.9 * v(xbench.xdut.vbn)[last]
+    let ibias = v.xbench.vib#branch
+    let ib90 = 0.9 * ibias[last]
+    let vsg90 = 0.9 * (vnom - v(xbench.xdut.vbp)[last])
+    meas tran tvbn when v(xbench.xdut.vbn)=$&vbn90 rise=1
+    meas tran tib when ibias=$&ib90 rise=1
+    let vsgp = v(vdd) - v(xbench.xdut.vbp)
     meas tran tvbp when vsgp=$&vsg90 rise=1
     let tvbn_us = 1e6 * (tvbn - t90)
     let tib_us = 1e6 * (tib - t90)
@@ -75,10 +67,12 @@ while case <= 2
   * Read just before each rising CLK edge, while the hold is still valid, so the figure resolves
   * one clock period. A final value away from the input counts as never settled, so a macro stuck
   * at 0 V cannot pass.
-  meas tran final find outd at=5.9999u
+  let tfinal = tstop - 0.1n
+  meas tran final find outd at=$&tfinal
   let settled = 0
   let n = 1
-  while n < 60
+  let reads = tstop / 100n
+  while n < reads
     let tn = n * 100n - 0.1n
     meas tran held find outd at=$&tn
     if abs(held - final) > 1m
@@ -86,7 +80,7 @@ while case <= 2
     end
     let n = n + 1
   end
-  if abs(final - 0.25) > 0.02
+  if abs(final - 0.25) > 2m
     let settled = 1
   end
   let settled_us = 1e6 * settled

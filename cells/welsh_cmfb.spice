@@ -1,30 +1,55 @@
 .subckt welsh_cmfb OUTP OUTN VCM CMG VBN VBP VDD VSS
 
-* AVERAGING
-* SEN is the plain average of the outputs, so the pair sees no differential
-* swing and its gain holds at full scale. The capacitors keep the average
-* flat above the pole of the resistors and the gate.
-XR1 OUTP SEN VSS rppd w=0.5u l=384u b=0 $ 200k, same output loading as the old half-swing divider
-XR2 OUTN SEN VSS rppd w=0.5u l=384u b=0 $ matches XR1
-XC1 OUTP SEN cap_cmim w=10.5u l=10.5u $ 165 fF, several times the gate, takes the averaging pole out of the loop
-XC2 OUTN SEN cap_cmim w=10.5u l=10.5u $ matches XC1
+* SENSE DIVIDERS
+* Each output and VCM reach their pair through the same 1:2 divider to VDD, so the gates sit
+* a third of the way from VCM to VDD and the pairs see two thirds of the swing. The capacitors
+* keep the ratio flat, with C2 well above the gate so its share does not matter.
+XR1 OUTP SENP VSS rppd w=0.5u l=192u b=0 $ 100k
+XR2 SENP VDD VSS rppd w=0.5u l=384u b=0 $ 200k, 2 uA from the output
+XR3 OUTN SENN VSS rppd w=0.5u l=192u b=0 $ matches XR1
+XR4 SENN VDD VSS rppd w=0.5u l=384u b=0 $ matches XR2
+XR5 VCM SENV VSS rppd w=0.5u l=192u b=0 $ matches XR1
+XR6 SENV VDD VSS rppd w=0.5u l=384u b=0 $ matches XR2
+XC1 OUTP SENP cap_cmim w=11.55u l=11.55u $ 200 fF
+XC2 SENP VDD cap_cmim w=8.1u l=8.1u $ 100 fF, R2 C2 = R1 C1
+XC3 OUTN SENN cap_cmim w=11.55u l=11.55u $ matches XC1
+XC4 SENN VDD cap_cmim w=8.1u l=8.1u $ matches XC2
+XC5 VCM SENV cap_cmim w=11.55u l=11.55u $ matches XC1
+XC6 SENV VDD cap_cmim w=8.1u l=8.1u $ matches XC2
 
-* SENSING PAIR
-* Each side has its own tail and the sources are joined through XR3, so the
-* balance current is exactly three bias units per side at every corner.
-* In sample the op-amp input follows the output common mode, and at the ss
-* corners the starved tail of the input pair then adds positive feedback.
-* The pair transconductance is kept well above that conductance.
-XM1 CMG SEN SRCS VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=5.6p ad=5.1p ps=35.84u pd=32.04u $ low threshold and low Vgs, the tail keeps its headroom at ss_cold
-XM2 REF VCM SRCR VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=5.6p ad=5.1p ps=35.84u pd=32.04u $ matches XM1
-XR3 SRCS SRCR VSS rppd w=1u l=4u b=0 $ 1k, sets the loop gain, 55 degrees of margin at ff_cold
-XM3 SRCS VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=3.4p ps=19.56u pd=19.56u $ three bias units
-XM4 SRCR VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=3.4p ps=19.56u pd=19.56u $ matches XM3
+* SENSING PAIRS
+* Pair A compares OUTP with VCM and pair B OUTN with VCM. Every source has its own tail and
+* XR7/XR8 set the linear range, so the differential swing of the held output only trades
+* current between the pairs and the sum into DP stays put.
+XM1 DP SENP SPA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ sources at 0.33 to 0.46 V, headroom for the tails and under DP
+XM2 DR SENV SRA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
+XM3 DP SENN SPB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
+XM4 DR SENV SRB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
+XR7 SPA SRA VSS rppd w=1u l=16u b=0 $ 4k, gain at full scale 0.84 of rest
+XR8 SPB SRB VSS rppd w=1u l=16u b=0 $ matches XR7
+XM5 SPA VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ 1.22 bias units, 28 uA at 0.4 V of drain
+XM6 SRA VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
+XM7 SPB VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
+XM8 SRB VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
 
 * LOAD DIODES
-* At balance XM7 carries three bias units and the loads copy it by their
-* width ratio. The ratio equals the tail share plus the start-up sink in the
-* op-amp, in bias units, so keep it with those sizes.
-XM7 CMG CMG VDD VDD sg13_lv_pmos w=12.3u l=0.75u ng=2 as=2.58p ad=2.09p ps=17.14u pd=12.98u $ 1:3.9, 12 units of load at the lower drain voltage of the loads
-XM8 REF REF VDD VDD sg13_lv_pmos w=12.3u l=0.75u ng=2 as=2.58p ad=2.09p ps=17.14u pd=12.98u $ matches XM7, balances the pair drains
+* XM14 returns half of the REF current to DP, so XM9 carries half of the balance current and
+* falls to about 5% of it once the output common mode is 0.25 V low, even with a full-scale
+* held output. The always-on sinks in the op-amp then pull X1 down.
+* At balance XM9 carries (2 x 28 + 1.8)/2 = 29 uA and the loads need (431 - 10)/2 + 24 - 4.5
+* = 230 uA (tail share, start-up sink, trim current in), so the loads are eight times XM9.
+XM9 DP CMG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:8 to XM5/XM6 of the op-amp
+XM14 DP REFG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half of XM10
+XM10 DR REFG VDD VDD sg13_lv_pmos w=12u l=0.75u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice XM9 for twice its current, equal drain levels
+
+* LEVEL SHIFT
+* XM11 pulls 1.8 uA through XR9, which holds DP 0.2 V above CMG. The upper pair device keeps
+* its drain at full scale at ss, where CMG sits at 0.45 V. XC7 shorts XR9 above a few MHz,
+* because the diode with a gate resistor otherwise acts as an inductor with the load gates.
+XR9 DP CMG VSS rppd w=0.5u l=210u b=0 $ 110k
+XC7 DP CMG cap_cmim w=18.2u l=18.2u $ 0.5 pF
+XM11 CMG VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a tenth of a bias unit
+XR10 DR REFG VSS rppd w=0.5u l=210u b=0 $ matches XR9
+XC8 DR REFG cap_cmim w=18.2u l=18.2u $ matches XC7
+XM12 REFG VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XM11
 .ends welsh_cmfb

@@ -33,8 +33,9 @@ the outputs at its own switching point of about 0.35 V. The DC solution stayed t
   common mode from 0 to 1.1 V with the START pull-downs removed, the op-amp output current
   changes sign exactly once, between 0.55 and 0.6 V, at all four corners. The detector chain is
   kept only to speed up power-up.
-- The CMFB was rebuilt with three bias units per side and a low degeneration, so its conductance
-  is well above the positive feedback of the tail (see cmfb-one-pair.md).
+- The CMFB was rebuilt so that its conductance is well above the positive feedback of the tail.
+  The two-pair CMFB that followed keeps this and turns its diode off at a common mode 0.25 V low,
+  also with a full-scale held output (see cmfb-two-pairs.md).
 
 The loop benches now find START at 0 V and the output common mode within 12 mV of VCM at every
 corner with no node set, and the power-up bench leaves the 0 V state in both of its cases.
