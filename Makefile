@@ -2,28 +2,36 @@ CORNER ?= tt
 CONFIG := signoff/welsh.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sfdr settle noise offset trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb
-CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer
+CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise sfdr
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest gds signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
 
-# The test command of the project: unit tests, then the whole sign-off.
-test: pytest signoff
+# The test command of the project: unit tests, the drawn core, then the whole sign-off.
+test: pytest gds signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# The drawn core, rebuilt every time because the script reads its sizes from cells/.
+gds:
+	$(KLAYOUT) -r layout/welsh_core.py -rd out=build/gds/welsh_core.gds
+
+doc/layout.png: gds
+	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/gds/welsh_core.gds -rd png=$@
+
+signoff: gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The main job: the SFDR record at one corner.
 sfdr: bench-sfdr
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: gds
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Outside CI: each block's short bench at the crossings the locked corners leave out.
-crossings:
+crossings: gds
 	for corner in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; \
 	done

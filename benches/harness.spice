@@ -46,16 +46,16 @@ xlp OUTP vcm P2E VDDB 0 welsh_bench_load
 xln OUTN vcm P2E VDDB 0 welsh_bench_load
 .ends welsh_bench
 
-* CORE WITH ITS LOOP OPEN
-* welsh_core with its bias, zero input through the source impedance, and the next stage on OUTP
-* and OUTN with its switch at LOAD. OAP and OAN stay apart from OUTP and OUTN for a loop probe.
-.subckt welsh_bench_core OAP OAN OUTP OUTN P1E P1EB P1 P1B P2 P2B LOAD VDD VCMS
-rvcm VCMS vcm 10
+* AROUND THE CORE
+* Bias, zero input through the source impedance, and the next stage on OUTP and OUTN with its
+* switch at LOAD, for a deck that instantiates welsh_core itself. The deck names the core's
+* inner nets, which the extraction keeps only when the core is instantiated there.
+.subckt welsh_bench_core INP INN VCM OUTP OUTN VBN VBP LOAD VDD VCMS
+rvcm VCMS VCM 10
 xib ibias VDD 0 welsh_bench_ibias
-xbias ibias vbn vbp VDD 0 welsh_bias
-xsp vcm inp welsh_bench_source
-xsn vcm inn welsh_bench_source
-xcore inp inn OUTP OUTN OAP OAN vcm P1E P1EB P1 P1B P2 P2B 0 0 0 0 0 vbn vbp VDD 0 welsh_core
-xlp OUTP vcm LOAD VDD 0 welsh_bench_load
-xln OUTN vcm LOAD VDD 0 welsh_bench_load
+xbias ibias VBN VBP VDD 0 welsh_bias
+xsp VCM INP welsh_bench_source
+xsn VCM INN welsh_bench_source
+xlp OUTP VCM LOAD VDD 0 welsh_bench_load
+xln OUTN VCM LOAD VDD 0 welsh_bench_load
 .ends welsh_bench_core

@@ -15,7 +15,8 @@ vp2b p2b 0 {vdd}
 
 * CORE AND PROBE
 * Differential injection: half the probe on each side, in antiphase.
-xloop oap oan outp outn p1e p1eb p1 p1b p2 p2b 0 vdd vcms welsh_bench_core
+xfix inp inn vcm outp outn vbn vbp 0 vdd vcms welsh_bench_core
+xcore inp inn outp outn oap oan vcm p1e p1eb p1 p1b p2 p2b 0 0 0 0 0 vbn vbp vdd 0 welsh_core
 vprp outp oap dc 0 ac 0.5
 vprn outn oan dc 0 ac -0.5
 iprp 0 oap dc 0 ac 0
@@ -23,17 +24,17 @@ iprn 0 oan dc 0 ac 0
 
 * DC POINT
 * S_fb ties the summing nodes to the outputs, and the next stage is switched off in sample.
-.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(xloop.xcore.sump)=0.6 v(xloop.xcore.sumn)=0.6
-.nodeset v(xloop.xcore.xamp.start)=0 v(xloop.xcore.xamp.det)=0
+.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(xcore.sump)=0.6 v(xcore.sumn)=0.6
+.nodeset v(xcore.xamp.start)=0 v(xcore.xamp.det)=0
 
 .control
 * OPERATING POINT
 * A start-up device left on, or a common mode away from VCM, is a false balance, and no margin
 * is printed from it.
 op
-let start = v(xloop.xcore.xamp.start)
+let start = v(xcore.xamp.start)
 let cm = 0.5 * (v(oap) + v(oan))
-let sumcm = 0.5 * (v(xloop.xcore.sump) + v(xloop.xcore.sumn))
+let sumcm = 0.5 * (v(xcore.sump) + v(xcore.sumn))
 let good = (start lt 0.1) & (abs(cm - 0.6) lt 0.03) & (abs(sumcm - 0.6) lt 0.1)
 echo "start_v = $&start"
 echo "output_cm_v = $&cm"

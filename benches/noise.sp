@@ -24,7 +24,8 @@ vp2b p2b 0 0
 
 * CORE UNDER TEST
 * OAP and OAN are joined to OUTP and OUTN as in the macro.
-xnoise oap oan outp outn p1e p1eb p1 p1b p2 p2b p2 vdd vcms welsh_bench_core
+xfix inp inn vcm outp outn vbn vbp p2 vdd vcms welsh_bench_core
+xcore inp inn outp outn oap oan vcm p1e p1eb p1 p1b p2 p2b 0 0 0 0 0 vbn vbp vdd 0 welsh_core
 vlinkp oap outp 0
 vlinkn oan outn 0
 
@@ -33,24 +34,24 @@ vlinkn oan outn 0
 * have kept from the sample phase. Its current noise reaches the output through C1 and adds about
 * 3 uV above 100 kHz, which is left in the figure. The summing-node common mode is printed below,
 * because junction and gate leakage through 1 Gohm could move it.
-rholdp outp xnoise.xcore.sump 1e9
-rholdn outn xnoise.xcore.sumn 1e9
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xnoise.xcore.sump)=0.6 v(xnoise.xcore.sumn)=0.6
-.nodeset v(xnoise.xcore.xamp.start)=0 v(xnoise.xcore.xamp.det)=0
+rholdp outp xcore.sump 1e9
+rholdn outn xcore.sumn 1e9
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.sump)=0.6 v(xcore.sumn)=0.6
+.nodeset v(xcore.xamp.start)=0 v(xcore.xamp.det)=0
 
 * SAMPLED CHARGE
 * What the hold phase keeps of the sample phase is the charge frozen on each summing node,
 * C1 (VS - VB) + C2 (VS - VA) + Cin VS, which reaches the output divided by C1. C2 equals C1, and
 * Cin/C1 is measured below on the same core.
-bqp qp 0 v = (2 + cin_ratio) * v(xnoise.xcore.sump) - v(xnoise.xcore.bp) - v(xnoise.xcore.ap)
-bqn qn 0 v = (2 + cin_ratio) * v(xnoise.xcore.sumn) - v(xnoise.xcore.bn) - v(xnoise.xcore.an)
+bqp qp 0 v = (2 + cin_ratio) * v(xcore.sump) - v(xcore.bp) - v(xcore.ap)
+bqn qn 0 v = (2 + cin_ratio) * v(xcore.sumn) - v(xcore.bn) - v(xcore.an)
 
 * SUMMING-NODE CAPACITANCE
 * A differential AC current into the summing nodes in hold gives, from the summing-node and
 * output voltages, C1 + C2 + Cin and C1 (with the off switch S_fb) on this netlist. A reference
 * of the four cap_cmim units of C2 gives C2 at this corner.
-icinp 0 xnoise.xcore.sump dc 0 ac 0.5
-icinn 0 xnoise.xcore.sumn dc 0 ac -0.5
+icinp 0 xcore.sump dc 0 ac 0.5
+icinn 0 xcore.sumn dc 0 ac -0.5
 xref1 cref 0 cap_cmim w=12.86u l=12.855u
 xref2 cref 0 cap_cmim w=12.86u l=12.855u
 xref3 cref 0 cap_cmim w=12.86u l=12.855u
@@ -67,7 +68,7 @@ ac lin 1 10meg 10meg
 let w = 2 * pi * 10e6
 let qreal = 0
 let qimag = -0.5 / w
-let vs = v(xnoise.xcore.sump)
+let vs = v(xcore.sump)
 let vo = v(outp)
 let det = real(vs) * imag(vo) - imag(vs) * real(vo)
 let ctotal = (qreal * imag(vo) - qimag * real(vo)) / det
@@ -88,10 +89,10 @@ reset
 
 * HOLD PHASE
 op
-let hold_start = v(xnoise.xcore.xamp.start)
+let hold_start = v(xcore.xamp.start)
 let hold_cm = 0.5 * (v(outp) + v(outn))
-let hold_sum = 0.5 * (v(xnoise.xcore.sump) + v(xnoise.xcore.sumn))
-let hold_tail = v(xnoise.xcore.xamp.tail)
+let hold_sum = 0.5 * (v(xcore.sump) + v(xcore.sumn))
+let hold_tail = v(xcore.xamp.tail)
 noise v(outp,outn) vref dec 20 100k 10G
 let hold_uv = 1e6 * onoise_total
 set hold_uv = "$&hold_uv"
@@ -104,10 +105,10 @@ alter vp1b dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $&supply
 op
-let sample_start = v(xnoise.xcore.xamp.start)
+let sample_start = v(xcore.xamp.start)
 let sample_cm = 0.5 * (v(outp) + v(outn))
-let sample_sum = 0.5 * (v(xnoise.xcore.sump) + v(xnoise.xcore.sumn))
-let sample_tail = v(xnoise.xcore.xamp.tail)
+let sample_sum = 0.5 * (v(xcore.sump) + v(xcore.sumn))
+let sample_tail = v(xcore.xamp.tail)
 noise v(qp,qn) vref dec 20 100k 10G
 let sample_uv = 1e6 * onoise_total
 set sample_uv = "$&sample_uv"

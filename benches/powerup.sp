@@ -2,17 +2,18 @@ WELSH power-up, supply ramp from zero and a start with outputs and summing nodes
 .include $ROOT/cells/welsh_sha.spice
 .include $ROOT/benches/harness.spice
 .option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
-.param start=0 level=0.25
+.param start=0 level=0.25 ramp=2u
+.csparam ramp={ramp}
 
 * SUPPLIES
-* The supply, VCM and the input all ramp from START times their value in 2 us. The IBIAS mirror
+* The supply, VCM and the input all ramp from START times their value in RAMP. The IBIAS mirror
 * and the clock buffer hang on the same supply, as they would on the chip.
-vdd vdd 0 pulse({start*vdd} {vdd} 0 2u 2u 1 2)
-vcm vcms 0 pulse({start*0.6} 0.6 0 2u 2u 1 2)
+vdd vdd 0 pulse({start*vdd} {vdd} 0 {ramp} {ramp} 1 2)
+vcm vcms 0 pulse({start*0.6} 0.6 0 {ramp} {ramp} 1 2)
 
 * STIMULUS
-vinp inps 0 pulse({start*(0.6+level/2)} {0.6+level/2} 0 2u 2u 1 2)
-vinn inns 0 pulse({start*(0.6-level/2)} {0.6-level/2} 0 2u 2u 1 2)
+vinp inps 0 pulse({start*(0.6+level/2)} {0.6+level/2} 0 {ramp} {ramp} 1 2)
+vinn inns 0 pulse({start*(0.6-level/2)} {0.6-level/2} 0 {ramp} {ramp} 1 2)
 vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 
 * DEVICE UNDER TEST
@@ -28,9 +29,9 @@ let worst = 0
 let case = 1
 while case <= 2
   * Case 1 ramps the supply, case 2 starts with the supply up and the held nodes at 0 V.
-  * The ramp case runs 1.7 us past the supply's 90% point and the other 2 us. A macro not settled
+  * The ramp case runs 1.5 us past the end of the ramp and the other 2 us. A macro not settled
   * by then fails, which is stricter than the row's 5 us and keeps both transients short.
-  let tstop = 3.5u
+  let tstop = ramp + 1.5u
   if case = 2
     alterparam start = 1
     reset

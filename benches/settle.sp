@@ -93,7 +93,7 @@ vclk clks 0 pwl(
 xbench inps inns clks 0 0 0 0 0 outp outn p2e vdd vddb vcms welsh_bench
 
 .control
-save v(vdd) v(outp) v(outn) v(p2e) v(xbench.xdut.xcore.xamp.tail)
+save v(vdd) v(outp) v(outn) v(p2e)
 tran 0.2n 6.12u 0 5n
 let outd = v(outp) - v(outn)
 
@@ -129,19 +129,14 @@ if fsfall > fsrise
   let fullscale = fsfall
 end
 
-* COMMON MODE AND TAIL AT FULL SCALE
+* COMMON MODE AT FULL SCALE
 * Read at the end of the sample phases between full-scale holds and where the full-scale holds end.
 let outc = 0.5 * (v(outp) + v(outn))
 let cmsample = 0
-let taillow = 1
 foreach tread 3499n 3599n 3699n 3799n 3899n
   meas tran ck find outc at=$tread
-  meas tran vt find v(xbench.xdut.xcore.xamp.tail) at=$tread
   if abs(ck - 0.6) > cmsample
     let cmsample = abs(ck - 0.6)
-  end
-  if vt < taillow
-    let taillow = vt
   end
 end
 let cmhold = 0
@@ -156,7 +151,6 @@ let cmsample_mv = 1000 * cmsample
 let cmhold_mv = 1000 * cmhold
 echo "output_cm_sample_mv = $&cmsample_mv"
 echo "output_cm_hold_mv = $&cmhold_mv"
-echo "tail_vds_v = $&taillow"
 echo "held_pos_v = $&vb"
 echo "held_neg_v = $&vd"
 echo "error_mv = $&error"

@@ -25,8 +25,8 @@ XM1 DP SENP SPA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=
 XM2 DR SENV SRA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
 XM3 DP SENN SPB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
 XM4 DR SENV SRB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
-XR7 SPA SRA VSS rppd w=1u l=16u b=0 $ 4k, gain at full scale 0.84 of rest
-XR8 SPB SRB VSS rppd w=1u l=16u b=0 $ matches XR7
+XR7 SPA SRA VSS rppd w=1u l=32u b=0 $ 8k, lowers the loop crossover for the extracted wiring, gain at full scale 0.95 of rest
+XR8 SPB SRB VSS rppd w=1u l=32u b=0 $ matches XR7
 XM5 SPA VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ 1.22 bias units, 28 uA at 0.4 V of drain
 XM6 SRA VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
 XM7 SPB VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5

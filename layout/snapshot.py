@@ -1,0 +1,15 @@
+import os
+
+import pya
+
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(PDK)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 900, 1200)
