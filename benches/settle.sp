@@ -133,7 +133,7 @@ end
 * Read at the end of the sample phases between full-scale holds and where the full-scale holds end.
 let outc = 0.5 * (v(outp) + v(outn))
 let cmsample = 0
-foreach tread 3499n 3599n 3699n 3799n 3899n
+foreach tread 3549n 3649n 3749n 3849n 3949n
   meas tran ck find outc at=$tread
   if abs(ck - 0.6) > cmsample
     let cmsample = abs(ck - 0.6)

@@ -10,12 +10,12 @@ XR3 OUTN SENN VSS rppd w=0.5u l=192u b=0 $ matches XR1
 XR4 SENN VDD VSS rppd w=0.5u l=384u b=0 $ matches XR2
 XR5 VCM SENV VSS rppd w=0.5u l=192u b=0 $ matches XR1
 XR6 SENV VDD VSS rppd w=0.5u l=384u b=0 $ matches XR2
-XC1 OUTP SENP cap_cmim w=11.55u l=11.55u $ 200 fF
-XC2 SENP VDD cap_cmim w=8.1u l=8.1u $ 100 fF, R2 C2 = R1 C1
-XC3 OUTN SENN cap_cmim w=11.55u l=11.55u $ matches XC1
-XC4 SENN VDD cap_cmim w=8.1u l=8.1u $ matches XC2
-XC5 VCM SENV cap_cmim w=11.55u l=11.55u $ matches XC1
-XC6 SENV VDD cap_cmim w=8.1u l=8.1u $ matches XC2
+XC1 OUTP SENP cap_cmim w=23.1u l=23.1u $ 800 fF, large against the wiring on SENP so the two sides divide alike
+XC2 SENP VDD cap_cmim w=16.35u l=16.35u $ 400 fF, R2 C2 = R1 C1
+XC3 OUTN SENN cap_cmim w=23.1u l=23.1u $ matches XC1
+XC4 SENN VDD cap_cmim w=16.35u l=16.35u $ matches XC2
+XC5 VCM SENV cap_cmim w=23.1u l=23.1u $ matches XC1
+XC6 SENV VDD cap_cmim w=16.35u l=16.35u $ matches XC2
 
 * SENSING PAIRS
 * Pair A compares OUTP with VCM and pair B OUTN with VCM. Every source has its own tail and
