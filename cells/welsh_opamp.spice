@@ -21,8 +21,8 @@ XM12 OUTN VCASS SNKN VSS sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.
 
 * MILLER COMPENSATION
 * The zero of XR1 with XC1 sits below the output pole, which damps the noise peak of the
-* sample loop. Keep XR1 at or under 2.7u, because a longer one leaves a slow doublet that
-* breaks hold settling at ss_hot.
+* sample loop. XR1 stays at 2.7u, because 2.4u left a slow doublet that broke hold settling
+* at ss_hot.
 XR1 X1P ZP VSS rppd w=2u l=2.7u b=0 $ about 1.9/gm of XM7, zero near 65 MHz
 XR2 X1N ZN VSS rppd w=2u l=2.7u b=0 $ matches XR1
 XC1 ZP OUTP cap_cmim w=68.28u l=68.28u $ 7.0 pF narrows the noise bandwidth, hold still settles at ss_hot

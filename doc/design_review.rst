@@ -3,10 +3,10 @@ Design review
 
 The plan of WELSH was reviewed before any circuit was drawn, by reviewers who had only the
 specification, the locked limits and the plan. They worked concrete cases through it and reported
-the faults they could show. A second review of the plan followed the first circuit. Each case below
-was fixed in the plan or the circuit, and the last column names the run that keeps it covered.
-The changes made since (the exported P2E phase, the always-on sinks of the op-amp, the CMFB on the
-averaged outputs and the capacitor across the outputs) have not yet had a review of their own.
+the faults they could show. A second review of the plan followed the first circuit, and a review
+of the first circuit itself (cases D1 to D5) followed that. Each case below was fixed in the plan or
+the circuit, and the last column names the run that keeps it covered. Case D4 (the offset row never
+exercises the trim) is open and stands in the list of open items.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ averaged outputs and the capacitor across the outputs) have not yet had a review
        margin at ss_cold falls to about 41 degrees.
      - serious
      - The next-stage load is switched in only during hold. Second-stage gm at least 4.3 mS. S_fb
-       was later raised to about 800 ohm to filter the op-amp noise that the summing node freezes,
-       which the sample-phase margin was found to allow.
+       is NMOS 16/0.28 um with PMOS 4/0.13 um, about 250 ohm at 0.6 V. An 800 ohm S_fb that filtered
+       more of the frozen op-amp noise was tried and cost 17 dB of SFDR at the ss corners.
      - Row ``phase_margin_sample`` at every corner, with the load switched off in sample.
    * - R3
      - At power-up the outputs and summing nodes can sit at 0 V with the input pair off, a stable
@@ -54,7 +54,8 @@ averaged outputs and the capacitor across the outputs) have not yet had a review
      - A 100 ohm S_fb brings the summing node to about 0.7 pF and the noise at ss_hot over 250 uV.
      - moderate
      - Summing-node capacitance budgeted at 0.4 pF together with S_fb. The plan's formula left out
-       the second stage, so Cc is now 7 pF, 2 pF sits across the outputs and S_fb is smaller.
+       the second stage, so Cc is now 7 pF, 2 pF sits across the outputs and S_fb is about 250 ohm.
+       The noise bench measures the summing-node capacitance on the netlist it simulates (D2).
      - Bench ``noise``, which prints the sample and hold parts.
    * - R6
      - A 0.8 V step at the output would mean holding +-0.8 V, outside the swing at 1.14 V.
@@ -98,3 +99,36 @@ averaged outputs and the capacitor across the outputs) have not yet had a review
      - The sample part is the noise of the frozen summing-node charge, C1 (VS - VB) + C2 (VS - VA)
        + Cin VS, divided by C1, added in power to the hold output noise.
      - Bench ``noise``.
+   * - D1
+     - The CMFB of two pairs sat at VCM, where the tails had no headroom at ss_cold, and its
+       diode-to-load ratio was trimmed at tt. The output common mode missed VCM by up to 60 mV,
+       which starves the input pair in sample.
+     - serious
+     - Two pairs whose gates sit a third of the way from VCM to VDD through matched rppd dividers,
+       with the diode ratio derived from the balance currents (doc/notes/cmfb-two-pairs.md).
+     - Own rows ``output_cm_sample``, ``output_cm_hold`` (bench ``settle``, full scale) and
+       ``tail_headroom`` (bench ``noise``, sample operating point) at every corner.
+   * - D2
+     - Settling and noise had almost no margin for extraction, and the noise bench took the
+       summing-node capacitance at its budget instead of measuring it.
+     - serious
+     - The noise bench measures Cin on the simulated netlist at each corner (122 to 225 fF on the
+       schematic, against the 400 fF budget). settle, noise and sfdr are crossing benches.
+     - Locked rows ``noise`` and ``settling`` on the extracted core, and ``make crossings``.
+   * - D3
+     - The loop benches rebuilt welsh_core from its leaf cells, so after drawing they still judged
+       the schematic, and a drawn core that lost a Miller capacitor would still pass.
+     - serious
+     - welsh_core brings out OAP and OAN, welsh_sha joins them to OUTP and OUTN, and every loop
+       deck instantiates welsh_core with its probe between them.
+     - ``loop_hold``, ``loop_sample``, ``loop_cm`` and ``core_loop`` on the extracted core, and
+       the layout fault of signoff/welsh_core.toml.
+   * - D5
+     - AC and noise benches reached their operating point only through the transient fallback,
+       and the noise bench printed nothing of its state.
+     - moderate
+     - Every AC and noise bench prints START, the output and summing-node common mode and, in the
+       noise bench, the tail voltage, and withholds its figure when one of them is off. The hold
+       operating points now converge directly. The sample-phase point still needs the fallback at
+       some corners.
+     - The printed state of ``noise``, ``loop_hold``, ``loop_sample`` and ``loop_cm``.

@@ -3,9 +3,11 @@
 The CMFB in welsh_cmfb is now the one the specification names. Two NMOS pairs (10/0.5 um)
 compare OUTP and OUTN each with VCM, and their output-side drains are summed at DP into the
 diode XM9 that sets CMG. Each output and VCM reach their pair through the same rppd divider of
-100k and 200k to VDD, bypassed by 200 fF and 100 fF of cap_cmim, so the gates sit a third of the
+100k and 200k to VDD, bypassed by 800 fF and 400 fF of cap_cmim, so the gates sit a third of the
 way from VCM to VDD (0.78 to 0.82 V) and see two thirds of the output swing. Every source has its
-own tail of 1.22 bias units, and 4k between the sources of a pair sets its linear range.
+own tail of 1.22 bias units, and 8k between the sources of a pair sets its linear range.
+The divider capacitors and the 8k come from the extracted core (see extracted-common-mode.md),
+the first cut had 200 fF, 100 fF and 4k.
 
 The VCM-side drains meet at DR in XM10, and XM14 copies half of that current into DP. At balance
 XM9 therefore carries half of the total, (2 x 28 + 1.8)/2 = 29 uA, where 28 uA is one tail at its
@@ -23,9 +25,9 @@ left with almost no drain voltage at full scale. A 0.5 pF cap_cmim across the 11
 diode from acting as an inductor with the load gates. The cell draws 0.145 mW at tt (0.131 to
 0.161 mW over the corners). VBP stays in the port list but is no longer used inside the cell.
 
-## Results
+## Results of the first cut
 
-Single-bench runs with `signoff sim`, schematic only.
+Single-bench runs with `signoff sim` on the schematic, with 200 fF, 100 fF and 4k.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|

@@ -51,3 +51,26 @@ a 2 pF cap_cmim sits across the outputs, and S_fb is NMOS 16/0.28 um with PMOS 4
 summing nodes in hold), single-bench runs read 238 uV at tt, 247 uV at ss_hot, 211 uV at ss_cold
 and 239 uV at ff_cold. The margin at ss_hot is thin. The sample part now sits close to the
 summing node's own kT/C floor of about 141 uV at tt, so more margin would need larger capacitors.
+
+## Summing-node capacitance
+
+The sample part used to take the summing-node capacitance at its budget of 0.4 C1. The noise
+bench now measures it on the netlist it simulates. A differential AC current into the summing
+nodes in hold, at 10 MHz where the node still moves against the output, gives C1 + C2 + Cin and
+C1 from the real and imaginary parts, and a reference of the four C2 units gives C2 at the
+corner. C1 comes out within 1.5% of C2, which checks the method.
+
+Two first tries of the measurement failed and were dropped:
+
+- A second copy of the core at the sampling instant, its outputs tied to VCM. Its op-amp then had
+  no common-mode control, START came on, and the figure read 187 fF at ss_cold against 350 fF at
+  tt. Feeding the CMFB through 1 Mohm did not help, because the dividers of the two-pair CMFB
+  draw 2 uA from each output.
+- DC paths of 100 Mohm and 10 Mohm to the floating summing nodes. The operating point left the
+  summing nodes 70 to 200 mV off VCM, and 10 Mohm added about 27 uV of its own noise above
+  100 kHz. The bench keeps 1 Gohm, prints the summing-node common mode and withholds the figure
+  when it is off.
+
+On the schematic Cin reads 122 to 225 fF over the corners, and 238 fF at tt on the first
+extracted core, so the noise is lower than the budget assumed (224 uV at tt and 227 uV at ss_hot
+on the extracted core, single `signoff sim` runs).

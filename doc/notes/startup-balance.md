@@ -27,7 +27,7 @@ the outputs at its own switching point of about 0.35 V. The DC solution stayed t
 
 ## Fix
 
-- XM26/XM27 sink one bias unit (about 24 uA) from X1P and X1N at all times, more than twice the
+- XM26/XM27 sink one bias unit (20 uA in the bias branch, about 24 uA at the drain voltage of X1) from X1P and X1N at all times, more than twice the
   largest trim current. With the outputs below VCM the CMFB steers its diode current off, the
   loads fall away and the sinks pull X1 down, whatever the input common mode. Forcing the output
   common mode from 0 to 1.1 V with the START pull-downs removed, the op-amp output current
