@@ -29,13 +29,13 @@ let worst = 0
 let case = 1
 while case <= 2
   * Case 1 ramps the supply, case 2 starts with the supply up and the held nodes at 0 V.
-  * The ramp case runs 1.5 us past the end of the ramp and the other 2 us. A macro not settled
+  * The ramp case runs 0.8 us past the end of the ramp and the other 1 us. A macro not settled
   * by then fails, which is stricter than the row's 5 us and keeps both transients short.
-  let tstop = ramp + 1.5u
+  let tstop = ramp + 0.8u
   if case = 2
     alterparam start = 1
     reset
-    let tstop = 2u
+    let tstop = 1u
   end
   tran 0.2n $&tstop 0 5n
   let outd = v(outp) - v(outn)
