@@ -45,31 +45,46 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23.md (`bash .ci/run` on a
-clean clone of commit 7066c90). All come from the schematic at the four locked corners (tt, ss_hot,
-ss_cold, ff_cold), with a 20-sample mismatch run for the offset. No layout is drawn yet, and the
-real-number model does not exist yet, so its rows are open.
+Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-extracted.md (`bash .ci/run`
+on a clean clone of commit 9f4f6eb, with an empty HOME). Every row was judged at the four locked
+corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from the
+drawn layout (capacitance only) and the clock generator and bias as schematic, with a 20-sample
+mismatch run for the offset. signoff's own table labels these rows "met on the schematic"
+because the clock generator and bias are not drawn. A schematic run of the same circuit at the
+four corners was not made, so no schematic column is given.
 
-| Row | Limit | Worst | Corner |
+| Row | Limit | Extracted core, worst | Corner |
 |---|---|---|---|
-| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 69.8 dB (84.5 dB at tt) | ss_cold |
-| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.45 mV | ss_hot |
-| Output noise, estimated from .noise of both phases | at most 250 uV | 247 uV | ss_hot |
-| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.29 mV | ff_cold |
-| Offset before trim, 20 mismatch samples | printed | 0.004 to 0.29 mV | |
+| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 68.2 dB (83.5 dB at tt) | ss_cold |
+| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.38 mV | ss_hot |
+| Output noise, estimated from .noise of both phases | at most 250 uV | 228 uV | ff_cold |
+| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.31 mV | ss_hot |
+| Offset before trim, 20 mismatch samples | printed | 0.009 to 0.65 mV | |
 | Trim range at the input | at least 3.0 mV | 6.4 mV | ff_cold |
-| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 92.6, 80.5, 74.5 degrees | |
+| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 92.1, 78.6, 57.0 degrees | |
 | Power-up from zero supply | at most 5 us | 0.30 us | every corner |
 | Power | at most 3.0 mW | 1.83 mW | tt |
-| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.15 mV, 0.33 mV | tt, ss_hot |
-| Staircase gain (own row) | 0.995 to 1.005 | 0.9982 | ss_hot |
+| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.11 mV, 0.34 mV | tt, ss_hot |
+| Staircase gain (own row) | 0.995 to 1.005 | 0.9973 | ss_hot |
+| Output common mode at full scale (own rows) | at most 10 mV | 6.6 mV in sample, 7.6 mV in hold | ss_hot, ss_cold |
+| Input-pair tail voltage in sample (own row) | at least 0.1 V | 0.149 V | ss_cold |
+| Hold phase margin of the extracted core alone | at least 55 degrees | met (signoff/welsh_core.toml) | |
 | Model agreement | at most 2 dB | not built | |
+
+At tt the search chose code -1 for 5 of the 20 mismatch samples and code 0 for the rest, because
+the untrimmed offset at tt stays within about one trim step (0.46 mV). Where it chose code 0, the
+offset after trim is the offset before trim at that corner. A case that makes the search reach
+further codes is not built yet (see signoff/pending).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench adds the noise of the charge frozen in sample to the hold-phase
-output noise, both from .noise with the clock held. The clock generator rows (non-overlap, early
-phase, P2E lead, hold time, edges) and the CMFB sensing row of the project's own configuration
-pass at every corner as well.
+output noise, both from .noise with static phases. The summing-node capacitance that the frozen
+charge needs is measured on the extracted netlist. The clock generator rows (non-overlap, early
+phase, P2E lead, hold time, edges) and the CMFB sensing row pass at every corner as well.
+
+The drawn core is 425 x 456 um. signoff/welsh_core.toml passes the kit's DRC, LVS and its
+one row (the hold-phase loop margin of the extracted core), and its planted layout fault is
+caught. The layout picture doc/layout.png is made by `make doc/layout.png`.
 
 ## Use
 
@@ -79,13 +94,17 @@ corner, the second the tests:
     make sfdr
     make test
 
-`make test` runs the unit tests of the measurement and trim programs, then `signoff run` on each
-configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner.
+`make test` runs the unit tests of the measurement and trim programs, draws the core
+(`make gds`, build/gds/welsh_core.gds), then runs `signoff run` on each configuration in
+`signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
+`signoff sim runs/powerup.toml powerup --corner tt_ramp_100us` are the runs outside CI, and
+`make doc/layout.png` redraws the layout picture in doc/ from the GDS.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, which judges the
-benches against the locked rows of the specification. Only a run whose last line reads
+benches against the locked rows of the specification, and KLayout with the PDK's PCells for the
+layout. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending` with its reason; CI prints that list after every run.
 
@@ -94,8 +113,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block |
-| benches | ngspice testbenches and the offset command bench |
-| welsh | Spectrum, staircase and production trim programs |
+| benches | ngspice testbenches and their harness |
+| welsh | Spectrum, staircase, offset and production trim programs |
 | tests | Unit tests, their inputs (tests/cases) and planted faults (tests/faults) |
-| signoff | Sign-off configuration, the locked limits and the list of open items |
+| layout | klayout.db script that draws welsh_core, and the script of its picture |
+| signoff | Sign-off configurations of the macro (welsh) and the drawn core (welsh_core), the locked limits and the list of open items |
+| runs | Configurations of the runs outside CI (crossings, slow power-up) |
 | doc | Design review, design notes and records of runs outside CI |

@@ -1,4 +1,6 @@
-# Sign-off run of 2026-12-23
+# Sign-off run of 2026-12-23, first circuit
+
+This run is of the first circuit on the schematic, before the two-pair CMFB and the drawn core.
 
 Made by `bash .ci/run` in a clean clone of commit 7066c90, with an empty HOME, on an 8-core machine. It took 17 min 47 s of wall time and 126 CPU-minutes, and its last line read SIGNOFF OPEN (the only failing row, model_agreement, is on the pending list). The table below is copied from the run's build/signoff/welsh/spec/table.md, which signoff writes. Every figure is from the schematic: no layout is extracted yet.
 

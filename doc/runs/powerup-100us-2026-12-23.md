@@ -1,0 +1,24 @@
+# Power-up with a 100 us supply ramp
+
+Made with `signoff sim runs/powerup.toml powerup --corner tt_ramp_100us`, which runs the power-up
+bench at tt with the supply, VCM and the input all ramped from 0 V over 100 us in place of 2 us.
+It ran on the cells of commit 24427ac (CMFB divider capacitors of 200 fF and 100 fF, before the
+change of aa078df) with the power-up deck of aa078df, on the extracted core. It took about
+50 minutes.
+
+| Figure | Value |
+|---|---|
+| supply at 90% | 90.0 us |
+| IBIAS at 90%, after the supply | 0.05 us |
+| VBN and VSG of VBP at 90%, after the supply | -33.6 and -30.8 us |
+| held output at the end (input 0.25 V differential) | 0.24938 V |
+| ramp case, settled after the supply's 90% point | 9.70 us |
+| case with the supply up and the held nodes at 0 V | 0.20 us |
+
+The ramp case misses the 5 us of the startup row. The bench ramps the input with the supply, so
+the held output cannot reach its final value before the ramp ends 10 us after the supply's 90%
+point. The held output was within 1 mV of its final value from 99.7 us on, 0.3 us before the end
+of the ramp, and the bias currents were up 30 us before the supply reached 90%. We read this as a
+bench that measures its own stimulus at a slow ramp rather than a late start, but the run does
+not show it, because the input is never held steady while the supply ramps. The case stands in
+signoff/pending until the bench holds the input and VCM while the supply ramps.
