@@ -41,3 +41,10 @@ The cell keeps 8k between the sources and has 800 fF and 400 fF in its dividers,
 the wiring on SENP and SENN. The series pair adds about 0.27 pF to each output. A symmetric
 route of the CMFB and the outputs would let the capacitors shrink again and is left for the next
 layout revision.
+
+## Bench fault found on the way
+
+The first version of the settle bench read its "sample" common mode at 3499 ns, 3599 ns and so
+on, which are the ends of holds, because the clock of that bench is low before each full-scale
+sample. The reads now sit at the ends of the sample phases (3549 ns, 3649 ns and so on). The
+output_cm_sample figures of the first-cut table in cmfb-two-pairs.md come from the earlier reads.
