@@ -2,18 +2,20 @@ WELSH power-up, supply ramp from zero and a start with outputs and summing nodes
 .include $ROOT/cells/welsh_sha.spice
 .include $ROOT/benches/harness.spice
 .option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
-.param start=0 level=0.25 ramp=2u
+.param start=0 level=0.25 ramp=2u held=0
+.param from={max(start, held)}
 .csparam ramp={ramp}
 
 * SUPPLIES
-* The supply, VCM and the input all ramp from START times their value in RAMP. The IBIAS mirror
-* and the clock buffer hang on the same supply, as they would on the chip.
+* The supply ramps from START times its value in RAMP. VCM and the input ramp with it, or with
+* HELD at 1 sit at their final values from the start, so that a slow ramp times the macro and
+* not its stimulus. The IBIAS mirror and the clock buffer hang on the supply, as on the chip.
 vdd vdd 0 pulse({start*vdd} {vdd} 0 {ramp} {ramp} 1 2)
-vcm vcms 0 pulse({start*0.6} 0.6 0 {ramp} {ramp} 1 2)
+vcm vcms 0 pulse({from*0.6} 0.6 0 {ramp} {ramp} 1 2)
 
 * STIMULUS
-vinp inps 0 pulse({start*(0.6+level/2)} {0.6+level/2} 0 {ramp} {ramp} 1 2)
-vinn inns 0 pulse({start*(0.6-level/2)} {0.6-level/2} 0 {ramp} {ramp} 1 2)
+vinp inps 0 pulse({from*(0.6+level/2)} {0.6+level/2} 0 {ramp} {ramp} 1 2)
+vinn inns 0 pulse({from*(0.6-level/2)} {0.6-level/2} 0 {ramp} {ramp} 1 2)
 vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 
 * DEVICE UNDER TEST

@@ -52,16 +52,31 @@ def pwl(times_levels: list[tuple[float, int]], vdd: float) -> str:
 
 
 class NgspiceHolds:
-    """Held outputs of the transistor macro with a zero input, one transient per call."""
+    """Held outputs of the transistor macro with a zero input, one transient per call.
 
-    def __init__(self, header: str, vdd: float, folder: Path, tag: str):
+    The operating point costs more than a held cycle, so each transient also reads the codes of
+    read_ahead that it was not asked for, and a later call that asks only for codes already read
+    (with the same count) is answered from them.
+    """
+
+    def __init__(self, header: str, vdd: float, folder: Path, tag: str, read_ahead: tuple[int, ...] = ()):
         self.header = header
         self.vdd = vdd
         self.folder = folder
         self.tag = tag
+        self.read_ahead = read_ahead
+        self.read: dict[tuple[int, int], list[float]] = {}
         self.runs = 0
 
     def hold(self, codes: list[int], count: int) -> list[list[float]]:
+        if all((code, count) in self.read for code in codes):
+            return [self.read[(code, count)] for code in codes]
+        wanted = list(codes) + [code for code in self.read_ahead if code not in codes]
+        for code, values in zip(wanted, self._transient(wanted, count)):
+            self.read[(code, count)] = values
+        return [self.read[(code, count)] for code in codes]
+
+    def _transient(self, codes: list[int], count: int) -> list[list[float]]:
         self.runs += 1
         name = f"{self.tag}_{self.runs}"
         schedule = [0] * WARM_CYCLES
@@ -91,7 +106,10 @@ class NgspiceHolds:
             f".include {os.path.expandvars(STDCELLS)}",
             f".include {ROOT / 'benches' / 'harness.spice'}",
             f".include {ROOT / 'cells' / 'welsh_sha.spice'}",
-            ".option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12",
+            # gmin stepping never converges on this bench and cost about 17 s a run before source
+            # stepping and the transient operating point, which do; the held values came out the
+            # same to every printed digit without it.
+            ".option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12",
             f"vdd vdd 0 {self.vdd}",
             f"vddb vddb 0 {self.vdd}",
             "vcm vcms 0 0.6",
@@ -137,7 +155,9 @@ def main() -> int:
     # ngspice devices are silent in transient, so one hold per code is the average of any number.
     # The same sample gives the same typical figures in the run of every corner, which shows that
     # its mismatch is drawn alike under each corner's models.
-    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical")
+    # The first transient reads codes -1 and +1 as well, the neighbours that the search asks
+    # for next when the offset before trim is within a step of zero.
+    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=(-1, 1))
     result = search(typical, count=1)
 
     # CODE AT THE CORNER
@@ -146,7 +166,10 @@ def main() -> int:
         untrimmed, trimmed = result.untrimmed, result.trimmed
     else:
         corner = NgspiceHolds(header, vdd, folder, "corner")
-        untrimmed, trimmed = (values[0] for values in corner.hold([0, result.code], 1))
+        if result.code == 0:
+            untrimmed = trimmed = corner.hold([0], 1)[0][0]
+        else:
+            untrimmed, trimmed = (values[0] for values in corner.hold([0, result.code], 1))
 
     for code, offset in result.offsets.items():
         print(f"typical_code_{code + 16:02d}_mv = {1e3 * offset:.4f}")
