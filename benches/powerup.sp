@@ -67,19 +67,20 @@ while case <= 2
   end
 
   * HELD OUTPUT
-  * Read just before each rising CLK edge, while the hold is still valid, so the figure resolves
-  * one clock period. A final value away from the input counts as never settled, so a macro stuck
-  * at 0 V cannot pass.
-  let tfinal = tstop - 0.1n
+  * Read 1 ns before each rising CLK edge, while the hold is still valid, so the figure resolves
+  * one clock period. The times reach meas as text of six digits, which a 100 us ramp would round
+  * onto the edge with a closer read. A final value away from the input counts as never settled,
+  * so a macro stuck at 0 V cannot pass.
+  let tfinal = tstop - 1n
   meas tran final find outd at=$&tfinal
   let settled = 0
   let n = 1
   let reads = tstop / 100n
   while n < reads
-    let tn = n * 100n - 0.1n
+    let tn = n * 100n - 1n
     meas tran held find outd at=$&tn
     if abs(held - final) > 1m
-      let settled = (n + 1) * 100n - 0.1n - t90
+      let settled = (n + 1) * 100n - 1n - t90
     end
     let n = n + 1
   end
