@@ -21,24 +21,34 @@ XC6 SENV VDD cap_cmim w=16.35u l=16.35u $ matches XC2
 * Pair A compares OUTP with VCM and pair B OUTN with VCM. Every source has its own tail and
 * XR7/XR8 set the linear range, so the differential swing of the held output only trades
 * current between the pairs and the sum into DP stays put.
-XM1 DP SENP SPA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ sources at 0.33 to 0.46 V, headroom for the tails and under DP
+XM1 DP SENP SPA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ sources at 0.33 to 0.46 V, headroom for the cascodes and under DP
 XM2 DR SENV SRA VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
 XM3 DP SENN SPB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
 XM4 DR SENV SRB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches XM1
-XR7 SPA SRA VSS rppd w=1u l=32u b=0 $ 8k, lowers the loop crossover for the extracted wiring, gain at full scale 0.95 of rest
-XR8 SPB SRB VSS rppd w=1u l=32u b=0 $ matches XR7
-XM5 SPA VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ 1.22 bias units, 28 uA at 0.4 V of drain
-XM6 SRA VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
-XM7 SPB VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
-XM8 SRB VBN VSS VSS sg13_lv_nmos w=6.1u l=1u ng=1 as=2.07p ad=2.07p ps=12.88u pd=12.88u $ matches XM5
+XR7 SPA SRA VSS rppd w=1u l=24u b=0 $ 6.3k, sensing gain for the common mode at full scale, loop_cm still above 50 deg at ff
+XR8 SPB SRB VSS rppd w=1u l=24u b=0 $ matches XR7
+
+* TAIL CASCODES
+* The loads carry a share of the op-amp tail, whose drain sits one pair Vgs below VCM, while the
+* pair sources here sit a third of the way up to VDD. XM15 to XM18 run at the op-amp pair's
+* density with their gates on VCM, so every tail here sees the drain voltage of the op-amp tail
+* and both move alike with process, supply and temperature.
+XM5 TPA VBN VSS VSS sg13_lv_nmos w=6.7u l=1u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u $ 1.34 bias units, 28 uA at the drain level of the op-amp tail
+XM6 TRA VBN VSS VSS sg13_lv_nmos w=6.7u l=1u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u $ matches XM5
+XM7 TPB VBN VSS VSS sg13_lv_nmos w=6.7u l=1u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u $ matches XM5
+XM8 TRB VBN VSS VSS sg13_lv_nmos w=6.7u l=1u ng=1 as=2.28p ad=2.28p ps=14.08u pd=14.08u $ matches XM5
+XM15 SPA VCM TPA VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u $ op-amp pair density at 28 uA, so TPA sits at the level of TAIL
+XM16 SRA VCM TRA VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u $ matches XM15
+XM17 SPB VCM TPB VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u $ matches XM15
+XM18 SRB VCM TRB VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u $ matches XM15
 
 * LOAD DIODES
 * XM14 returns half of the REF current to DP, so XM9 carries half of the balance current and
 * falls to about 5% of it once the output common mode is 0.25 V low, even with a full-scale
 * held output. The always-on sinks in the op-amp then pull X1 down.
-* At balance XM9 carries (2 x 28 + 1.8)/2 = 29 uA and the loads need (431 - 10)/2 + 24 - 4.5
-* = 230 uA (tail share, start-up sink, trim current in), so the loads are eight times XM9.
-XM9 DP CMG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:8 to XM5/XM6 of the op-amp
+* At balance XM9 carries (2 x 28 + 1.8)/2 = 29 uA and the loads need (548 - 10)/2 + 24 - 4.5
+* = 289 uA (tail share, start-up sink, trim current in), so the loads are ten times XM9.
+XM9 DP CMG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:10 to XM5/XM6 of the op-amp
 XM14 DP REFG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half of XM10
 XM10 DR REFG VDD VDD sg13_lv_pmos w=12u l=0.75u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice XM9 for twice its current, equal drain levels
 

@@ -1,15 +1,15 @@
 .subckt welsh_opamp INP INN OUTP OUTN X1P X1N CMG VBN VBP VDD VSS
 
 * INPUT PAIR AND TAIL
-XM1 D1P INP TAIL VSS sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ gm 2.9 mS at 210 uA, L=0.5u for the low threshold, Cin 0.2 pF
-XM2 D1N INN TAIL VSS sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ matches XM1
-XM3 X1P VCASN D1P VSS sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ pair density, lifts the pair's low output resistance
-XM4 X1N VCASN D1N VSS sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ matches XM3
-XM0 TAIL VBN VSS VSS sg13_lv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u $ 22 bias units, 430 uA
+XM1 D1P INP TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ gm 3.6 mS at 270 uA, L=0.5u for the low threshold, Cin 0.25 pF
+XM2 D1N INN TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ matches XM1
+XM3 X1P VCASN D1P VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ pair density, lifts the pair's low output resistance
+XM4 X1N VCASN D1N VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ matches XM3
+XM0 TAIL VBN VSS VSS sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ 28 bias units, 550 uA
 
 * FIRST-STAGE LOADS
-XM5 X1P CMG VDD VDD sg13_lv_pmos w=48u l=0.75u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ gm/Id 6.5 keeps gm at half the pair's for noise
-XM6 X1N CMG VDD VDD sg13_lv_pmos w=48u l=0.75u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u $ matches XM5
+XM5 X1P CMG VDD VDD sg13_lv_pmos w=60u l=0.75u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u $ XM9's density at 290 uA (1:10), gm/Id 6.5 keeps gm at half the pair's for noise
+XM6 X1N CMG VDD VDD sg13_lv_pmos w=60u l=0.75u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u $ matches XM5
 
 * SECOND STAGE
 XM7 OUTP X1P VDD VDD sg13_lv_pmos w=220u l=0.35u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u $ gm 5.4 mS at 430 uA, L=0.35u trades gain against X1 load
@@ -21,17 +21,19 @@ XM12 OUTN VCASS SNKN VSS sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.
 
 * MILLER COMPENSATION
 * The zero of XR1 with XC1 sits below the output pole, which damps the noise peak of the
-* sample loop. XR1 stays at 2.7u, because 2.4u left a slow doublet that broke hold settling
-* at ss_hot.
-XR1 X1P ZP VSS rppd w=2u l=2.7u b=0 $ about 1.9/gm of XM7, zero near 65 MHz
-XR2 X1N ZN VSS rppd w=2u l=2.7u b=0 $ matches XR1
-XC1 ZP OUTP cap_cmim w=68.28u l=68.28u $ 7.0 pF narrows the noise bandwidth, hold still settles at ss_hot
-XC2 ZN OUTN cap_cmim w=68.28u l=68.28u $ matches XC1
+* sample loop. Shorter resistors raise the sample noise, and 2.4u with the former 7 pF and
+* 2 pF output capacitor left a slow doublet that broke hold settling at ss_hot.
+XR1 X1P ZP VSS rppd w=2u l=3.4u b=0 $ about 2.6/gm of XM7, zero near 65 MHz
+XR2 X1N ZN VSS rppd w=2u l=3.4u b=0 $ matches XR1
+XC1 ZP OUTP cap_cmim w=75u l=75u $ 8.45 pF narrows the noise bandwidth, 75u is the largest side the model covers
+XC2 ZN OUTN cap_cmim w=75u l=75u $ matches XC1
 
 * OUTPUT CAPACITOR
 * Everything else on the outputs sits behind a switch or XR1, so without XC3 the output noise
 * in hold spreads out to several GHz.
-XC3 OUTP OUTN cap_cmim w=36.46u l=36.46u $ 2.0 pF, 4 pF per side for the differential noise
+* XC3 also sets the output pole. With 2 pF the hold loop sat at 92 degrees and settled slowly
+* at ss_hot, while 5 pF overshoots on full-scale steps at ss_cold and costs 1.4 dB of SFDR.
+XC3 OUTP OUTN cap_cmim w=51.56u l=51.56u $ 4.0 pF, 8 pF per side for the differential noise
 
 * CASCODE BIASES
 * The input cascode gate rides on the tail node, so the pair keeps its drain

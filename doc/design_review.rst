@@ -54,7 +54,8 @@ exercises the trim) is open and stands in the list of open items.
      - A 100 ohm S_fb brings the summing node to about 0.7 pF and the noise at ss_hot over 250 uV.
      - moderate
      - Summing-node capacitance budgeted at 0.4 pF together with S_fb. The plan's formula left out
-       the second stage, so Cc is now 7 pF, 2 pF sits across the outputs and S_fb is about 250 ohm.
+       the second stage, so Cc is now 8.45 pF, 4 pF sits across the outputs and S_fb is about
+       250 ohm.
        The noise bench measures the summing-node capacitance on the netlist it simulates (D2).
      - Bench ``noise``, which prints the sample and hold parts.
    * - R6
@@ -105,7 +106,9 @@ exercises the trim) is open and stands in the list of open items.
        which starves the input pair in sample.
      - serious
      - Two pairs whose gates sit a third of the way from VCM to VDD through matched rppd dividers,
-       with the diode ratio derived from the balance currents (doc/notes/cmfb-two-pairs.md).
+       with the diode ratio derived from the balance currents (doc/notes/cmfb-two-pairs.md). Their
+       tails are cascoded to the drain level of the op-amp tail, so the balance holds at ff, 85 C
+       and 1.14 V (doc/notes/extracted-common-mode.md).
      - Own rows ``output_cm_sample``, ``output_cm_hold`` (bench ``settle``, full scale) and
        ``tail_headroom`` (bench ``noise``, sample operating point) at every corner.
    * - D2
@@ -113,7 +116,9 @@ exercises the trim) is open and stands in the list of open items.
        summing-node capacitance at its budget instead of measuring it.
      - serious
      - The noise bench measures Cin on the simulated netlist at each corner (122 to 225 fF on the
-       schematic, against the 400 fF budget). settle, noise and sfdr are crossing benches.
+       schematic, against the 400 fF budget). settle, noise and sfdr are crossing benches. A
+       larger first stage with Cc of 8.45 pF and 4 pF across the outputs won the margin at the
+       crossing ff, 85 C and 1.14 V (doc/notes/noise.md).
      - Locked rows ``noise`` and ``settling`` on the extracted core, and ``make crossings``.
    * - D3
      - The loop benches rebuilt welsh_core from its leaf cells, so after drawing they still judged

@@ -48,3 +48,82 @@ The first version of the settle bench read its "sample" common mode at 3499 ns, 
 on, which are the ends of holds, because the clock of that bench is low before each full-scale
 sample. The reads now sit at the ends of the sample phases (3549 ns, 3649 ns and so on). The
 output_cm_sample figures of the first-cut table in cmfb-two-pairs.md come from the earlier reads.
+
+## Crossing at ff, 85 C and 1.14 V
+
+At the crossing ff_hot_low of runs/crossings.toml, output_cm_sample and output_cm_hold read 11.4
+and 12.3 mV (doc/runs/crossings-2026-12-23.md), and the noise bench put the output common mode at
+0.609 V at rest in sample.
+
+### Cause
+
+We ran the sample operating point of the noise bench from a scratch deck that instantiates
+welsh_core and the bench parts of benches/harness.spice on the schematic cells of commit fcae219.
+It reads 0.6092 V at ff_hot_low, the same as the extracted core (0.6091 V), because the extraction
+adds capacitance only.
+
+| Corner | Output CM (mV) | TAIL (V) | SPA (V) | Op-amp tail per unit (uA) | CMFB tail per unit (uA) | Loads (uA) | XM9 (uA) | Loads/XM9 |
+|---|---|---|---|---|---|---|---|---|
+| tt | +2.4 | 0.202 | 0.410 | 19.65 | 22.81 | 230.9 | 29.05 | 7.95 |
+| ss_hot | +3.6 | 0.185 | 0.374 | 18.83 | 21.81 | 220.7 | 27.82 | 7.93 |
+| ss_cold | -1.2 | 0.149 | 0.333 | 18.47 | 21.92 | 217.0 | 27.33 | 7.94 |
+| ff_cold | +0.1 | 0.230 | 0.459 | 20.37 | 23.78 | 240.0 | 30.12 | 7.97 |
+| ff_hot_low | +9.2 | 0.268 | 0.462 | 20.66 | 23.15 | 241.9 | 30.48 | 7.94 |
+
+The ratio of the loads to XM9 stays between 7.93 and 7.97, and the drain of XM9 is within 16 mV
+of the loads' at ff_hot_low, so the mirror does not drift. What drifts is the load current against
+the CMFB tails. The op-amp tail sits one pair Vgs below VCM, at 0.15 to 0.27 V, where its current
+still rises steeply with drain voltage. The CMFB tails sit at 0.33 to 0.46 V, on the flat part,
+and their level follows a third of VDD. At ff_hot_low the fast, hot pair lifts TAIL 38 mV above
+ff_cold, while the low supply keeps the CMFB sources where they are at ff_cold. The op-amp tail
+then gives 0.892 of the CMFB tail current per bias unit, against 0.843 to 0.863 at the locked
+corners. XM9 must carry 1.14 uA more than the balanced pairs give, and at about 125 uA/V from the
+two pairs into XM9 this takes 9.1 mV of output common mode.
+
+### Attempts
+
+Each attempt was built with `make gds` and run with
+`signoff sim runs/crossings.toml settle --corner ff_hot_low --out build/c1/settle_ffhl` and with
+loop_cm at ff_cold (signoff/welsh.toml) and ff_hot_low (runs/crossings.toml), in build/c1 to
+build/c3 of the worktree. settle was also run at ss_hot, the locked corner closest to its row.
+
+1. Cascodes XM15 to XM18 between each pair source and its tail, 6.4/0.5 um at the op-amp pair's
+   current density with their gates on VCM, so every CMFB tail drain follows TAIL. The tails went
+   from 6.1 to 6.7 um to carry 28 uA again at the lower drain level. The scratch operating point
+   puts the output common mode at -1.4, +2.1, -2.0, -2.6 and +0.8 mV at tt, ss_hot, ss_cold,
+   ff_cold and ff_hot_low. With 6.0 um cascodes ss_hot read +4.5 mV, because their Vgs sat 12 mV
+   above the op-amp pair's. settle at ff_hot_low read 2.98 mV in sample and 5.01 mV in hold, and
+   loop_cm read 57.8 degrees at ff_cold and 57.3 at ff_hot_low. At ss_hot the hold reading rose to
+   8.46 mV, above the 7.59 mV worst of the sign-off run, because at full scale the cascode of the
+   low side is left with 0.1 V and its tail loses about 3% of current.
+2. Attempt 1 with 6.3k (24 um) in place of 8.3k (32 um) between the sources. settle at ff_hot_low
+   read 3.14 and 4.77 mV and at ss_hot 4.22 and 7.22 mV. loop_cm read 53.9 degrees at ff_cold and
+   54.0 at ff_hot_low.
+3. Attempt 1 with 7.3k (28 um). settle at ff_hot_low read 3.03 and 4.89 mV and at ss_hot 4.43 and
+   7.81 mV. loop_cm read 55.9 degrees at ff_cold and 55.7 at ff_hot_low.
+
+The cell keeps attempt 2, the only one that brings every common-mode reading below the worst of
+the sign-off run. It costs 3.1 degrees of common-mode margin at ff_cold against the old cell.
+
+### Results of attempt 2
+
+Single runs of `signoff sim signoff/welsh.toml settle loop_cm cmfb noise --corner CORNER` on the
+extracted core, and of runs/crossings.toml for ff_hot_low, on the uncommitted worktree of
+branch cmfb-ffhot over commit fcae219.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | Limit |
+|---|---|---|---|---|---|---|
+| settle.output_cm_sample_mv | 1.36 | 4.22 | 3.31 | 1.25 | 3.14 | at most 10 |
+| settle.output_cm_hold_mv | 4.43 | 7.22 | 5.03 | 4.61 | 4.77 | at most 10 |
+| settle.error_mv | 0.045 | 0.368 | 0.065 | 0.044 | 0.045 | at most 0.5 |
+| loop_cm.pm_deg | 58.2 | 61.6 | 63.0 | 53.9 | 54.0 | at least 45 |
+| cmfb.sense_ratio | 0.939 | 0.915 | 0.944 | 0.929 | 0.913 | at least 0.5 |
+| noise.sample_tail_v | 0.199 | 0.183 | 0.148 | 0.228 | 0.261 | at least 0.1 |
+| noise.output_uv | 223.4 | 227.1 | 193.0 | 228.4 | 262.6 | at most 250 |
+
+The noise at ff_hot_low is the 262.7 uV of the crossing run and has its own open item. The
+extracted sample operating point at ff_hot_low now reads 0.6005 V.
+
+The four cascodes are placed next to their tails in the amp_n row of layout/welsh_core.py, and
+the core grows from 455.6 to 459.6 um in height. `signoff run signoff/welsh_core.toml` on this
+state ended SIGNOFF PASS (DRC, LVS, and core_phase_margin_hold at 92.1 degrees worst, ff_cold).

@@ -22,3 +22,28 @@ of the ramp, and the bias currents were up 30 us before the supply reached 90%. 
 bench that measures its own stimulus at a slow ramp rather than a late start, but the run does
 not show it, because the input is never held steady while the supply ramps. The case stands in
 signoff/pending until the bench holds the input and VCM while the supply ramps.
+
+## Second run, input and VCM held
+
+The bench then gained the parameter held, which keeps VCM and the input at their final values
+while the supply ramps, and it reads each hold 1 ns before the clock edge, because meas takes
+its times as text of six digits and a read 0.1 ns before the edge rounded onto the edge at
+100 us. runs/powerup.toml sets held = 1. The run was made on commit a9b85a3 (the extracted core
+before the op-amp changes of the next commit) with
+
+    signoff sim runs/powerup.toml powerup --corner tt_ramp_100us --out build/runs/powerup100
+
+and took about 55 CPU-minutes.
+
+| Figure | Value |
+|---|---|
+| supply at 90% | 90.0 us |
+| IBIAS at 90%, after the supply | 0.05 us |
+| VBN and VSG of VBP at 90%, after the supply | -30.4 and -28.5 us |
+| held output at the end (input 0.25 V differential) | 0.2494 V |
+| ramp case, settled after the supply's 90% point | -5.9 us |
+| case with the supply up and the held nodes at 0 V | 0.20 us |
+
+With the input held, the output is within 1 mV of its final value from 84.1 us on, 5.9 us
+before the supply reaches 90%, so the slow ramp starts the macro well inside the row's 5 us. The
+row's figure is the worse case, 0.20 us.
