@@ -30,12 +30,12 @@ vlinkp oap outp 0
 vlinkn oan outn 0
 
 * DC POINT OF THE HOLD PHASE
-* In hold the summing nodes float, so 1 Gohm from each output gives them the DC point they would
-* have kept from the sample phase. Its current noise reaches the output through C1 and adds about
-* 3 uV above 100 kHz, which is left in the figure. The summing-node common mode is printed below,
-* because junction and gate leakage through 1 Gohm could move it.
-rholdp outp xcore.sump 1e9
-rholdn outn xcore.sumn 1e9
+* In hold the summing nodes float, so a noiseless 100 Mohm conductance from each output gives
+* them the DC point they would have kept from the sample phase. Resistors of 1 Gohm let leakage at
+* ff and 27 C lift the summing nodes 60 mV off VCM, and a lower resistor would add its own noise.
+* The summing-node common mode is printed below.
+gholdp outp xcore.sump outp xcore.sump 1e-8
+gholdn outn xcore.sumn outn xcore.sumn 1e-8
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.sump)=0.6 v(xcore.sumn)=0.6
 .nodeset v(xcore.xamp.start)=0 v(xcore.xamp.det)=0
 

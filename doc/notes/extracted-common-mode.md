@@ -127,3 +127,25 @@ extracted sample operating point at ff_hot_low now reads 0.6005 V.
 The four cascodes are placed next to their tails in the amp_n row of layout/welsh_core.py, and
 the core grows from 455.6 to 459.6 um in height. `signoff run signoff/welsh_core.toml` on this
 state ended SIGNOFF PASS (DRC, LVS, and core_phase_margin_hold at 92.1 degrees worst, ff_cold).
+
+### With the larger op-amp, and ss against bcs passives
+
+Merged with the larger first stage of noise.md (tail of 28 units, loads ten times XM9), the core
+was run at the four locked corners and the three crossings on commit 456e381 (`signoff sim
+signoff/welsh.toml settle noise loop_hold loop_sample loop_cm cmfb --corner CORNER` and the
+`make crossings` benches, one process per corner). Every row holds at the locked corners and at
+ff_hot_low (4.7 mV in sample and 6.9 mV in hold there, loop_cm 55.3 degrees at ff_cold), but at
+ss_passives_bcs (ss, 1.14 V, 27 C, bcs passives) the full-scale hold reads 10.66 mV against the
+own row's 10 mV, where the cell before the cascodes read 4.1 mV. The common mode at the ends of
+the holds spreads from 2.8 to 10.7 mV with the held value, so it is the full-scale loss of the
+low side's cascode that grows there, not the static balance.
+
+The source resistors were tried again on the merged core, with settle at ss_passives_bcs:
+
+4. 5.3k (20 um) read 8.3 mV in sample and 11.0 mV in hold, and loop_cm 53.4 degrees at ff_cold.
+5. 8.3k (32 um) read 3.9 mV in sample and 10.15 mV in hold.
+
+Neither meets the row, so the cell keeps 6.3k and the case stands in signoff/pending. The headroom
+of the cascodes at full scale is set by the pair gates a third of the way from VCM to VDD, so the
+next step is a higher tap of the dividers, which moves the sensing gain and the drain headroom of
+the pairs together and needs its own round of runs.

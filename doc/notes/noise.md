@@ -69,8 +69,16 @@ Two first tries of the measurement failed and were dropped:
   draw 2 uA from each output.
 - DC paths of 100 Mohm and 10 Mohm to the floating summing nodes. The operating point left the
   summing nodes 70 to 200 mV off VCM, and 10 Mohm added about 27 uV of its own noise above
-  100 kHz. The bench keeps 1 Gohm, prints the summing-node common mode and withholds the figure
+  100 kHz. The bench kept 1 Gohm, prints the summing-node common mode and withholds the figure
   when it is off.
+
+With the larger input pair of the crossing attempts below, the crossing run at ff with wcs
+passives (1.26 V, 27 C) withheld its figure, because the hold summing nodes sat 60 mV above the
+outputs (26 mV at ff_cold). Leakage into the summing nodes of some 60 pA crossed the 1 Gohm. The
+bench now ties each summing node to its output through a voltage-controlled current source of
+10 nS, a 100 Mohm conductance that makes no noise. The summing nodes then sit within 7 mV of the
+outputs there, and the noise reads 201.5 uV at ff_passives_wcs and 245.5 uV at ff_hot_low, against
+245.6 uV with the resistors (single `signoff sim` runs of the changed deck on commit 456e381).
 
 On the schematic Cin reads 122 to 225 fF over the corners, and 238 fF at tt on the first
 extracted core, so the noise is lower than the budget assumed (224 uV at tt and 227 uV at ss_hot
