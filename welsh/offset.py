@@ -155,9 +155,9 @@ def main() -> int:
     # ngspice devices are silent in transient, so one hold per code is the average of any number.
     # The same sample gives the same typical figures in the run of every corner, which shows that
     # its mismatch is drawn alike under each corner's models.
-    # The first transient reads codes -1 and +1 as well, the neighbours that the search asks
-    # for next when the offset before trim is within a step of zero.
-    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=(-1, 1))
+    # The first transient reads codes -2 to +2 as well, which hold every neighbour that the search
+    # asks for next when its estimate is within a step of zero.
+    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=(-2, -1, 1, 2))
     result = search(typical, count=1)
 
     # CODE AT THE CORNER
