@@ -45,8 +45,8 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-extracted.md (`bash .ci/run`
-on a clean clone of commit 9f4f6eb, with an empty HOME). Every row was judged at the four locked
+Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-margin.md (`bash .ci/run`
+on a clean clone of commit 2da6805, with an empty HOME). Every row was judged at the four locked
 corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from the
 drawn layout (capacitance only) and the clock generator and bias as schematic, with a 20-sample
 mismatch run for the offset. signoff's own table labels these rows "met on the schematic"
@@ -55,24 +55,24 @@ four corners was not made, so no schematic column is given.
 
 | Row | Limit | Extracted core, worst | Corner |
 |---|---|---|---|
-| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 68.2 dB (83.5 dB at tt) | ss_cold |
-| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.38 mV | ss_hot |
-| Output noise, estimated from .noise of both phases | at most 250 uV | 228 uV | ff_cold |
-| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.31 mV | ss_hot |
-| Offset before trim, 20 mismatch samples | printed | 0.009 to 0.65 mV | |
-| Trim range at the input | at least 3.0 mV | 6.4 mV | ff_cold |
-| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 92.1, 78.6, 57.0 degrees | |
+| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 67.8 dB (82.4 dB at tt) | ss_cold |
+| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.30 mV | ss_hot |
+| Output noise, estimated from .noise of both phases | at most 250 uV | 214 uV | ss_hot |
+| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.27 mV | ff_cold |
+| Offset before trim, 20 mismatch samples | printed | 0.004 to 0.49 mV | |
+| Trim range at the input | at least 3.0 mV | 5.2 mV | ff_cold |
+| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 94.0, 77.2, 55.3 degrees | |
 | Power-up from zero supply | at most 5 us | 0.30 us | every corner |
-| Power | at most 3.0 mW | 1.83 mW | tt |
-| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.11 mV, 0.34 mV | tt, ss_hot |
+| Power | at most 3.0 mW | 1.97 mW | tt |
+| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.08 mV, 0.37 mV | tt, ss_hot |
 | Staircase gain (own row) | 0.995 to 1.005 | 0.9973 | ss_hot |
-| Output common mode at full scale (own rows) | at most 10 mV | 6.6 mV in sample, 7.6 mV in hold | ss_hot, ss_cold |
-| Input-pair tail voltage in sample (own row) | at least 0.1 V | 0.149 V | ss_cold |
+| Output common mode at full scale (own rows) | at most 10 mV | 4.1 mV in sample, 7.7 mV in hold | ss_hot |
+| Input-pair tail voltage in sample (own row) | at least 0.1 V | 0.147 V | ss_cold |
 | Hold phase margin of the extracted core alone | at least 55 degrees | met (signoff/welsh_core.toml) | |
 | Model agreement | at most 2 dB | not built | |
 
 At tt the search chose code -1 for 5 of the 20 mismatch samples and code 0 for the rest, because
-the untrimmed offset at tt stays within about one trim step (0.46 mV). Where it chose code 0, the
+the untrimmed offset at tt stays within about one trim step. Where it chose code 0, the
 offset after trim is the offset before trim at that corner. A case that makes the search reach
 further codes is not built yet (see signoff/pending).
 
@@ -82,7 +82,7 @@ output noise, both from .noise with static phases. The summing-node capacitance 
 charge needs is measured on the extracted netlist. The clock generator rows (non-overlap, early
 phase, P2E lead, hold time, edges) and the CMFB sensing row pass at every corner as well.
 
-The drawn core is 425 x 456 um. signoff/welsh_core.toml passes the kit's DRC, LVS and its
+The drawn core is 454 x 466 um. signoff/welsh_core.toml passes the kit's DRC, LVS and its
 one row (the hold-phase loop margin of the extracted core), and its planted layout fault is
 caught. The layout picture doc/layout.png is made by `make doc/layout.png`.
 

@@ -47,3 +47,8 @@ and took about 55 CPU-minutes.
 With the input held, the output is within 1 mV of its final value from 84.1 us on, 5.9 us
 before the supply reaches 90%, so the slow ramp starts the macro well inside the row's 5 us. The
 row's figure is the worse case, 0.20 us.
+
+The same run was started again on commit 456e381, with the larger op-amp and the cascoded CMFB
+tails, and was stopped by mistake after 62 CPU-minutes, before it ended. The 100 us ramp has
+therefore not been run on the circuit of today's sign-off, and the case stands in
+signoff/pending until it is.
