@@ -2,7 +2,8 @@ WELSH trim range, codes 0, +15 and -16 with a zero input
 .include $ROOT/cells/welsh_sha.spice
 .include $ROOT/benches/harness.spice
 * gmin stepping never converges on the macro's operating point, while source stepping and the
-* transient operating point after it do, so it is left out (same figures, 8 to 17 s less a run).
+* transient operating point after it do, so it is left out (figures alike to six digits, 8 to 17 s
+* less a run).
 .option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 * SUPPLIES

@@ -121,7 +121,8 @@ branch cmfb-ffhot over commit fcae219.
 | noise.sample_tail_v | 0.199 | 0.183 | 0.148 | 0.228 | 0.261 | at least 0.1 |
 | noise.output_uv | 223.4 | 227.1 | 193.0 | 228.4 | 262.6 | at most 250 |
 
-The noise at ff_hot_low is the 262.7 uV of the crossing run and has its own open item. The
+The noise at ff_hot_low is that of the op-amp before the change of noise.md, which brings it to
+245.6 uV. The
 extracted sample operating point at ff_hot_low now reads 0.6005 V.
 
 The four cascodes are placed next to their tails in the amp_n row of layout/welsh_core.py, and

@@ -173,9 +173,13 @@ above with the corner and `--out build/final/...`, and `sfdr` at tt and ss_cold)
 
 SFDR reads 82.95 dB at tt and 67.98 dB at ss_cold, and the power at tt is 1.97 mW (1.83 mW
 before). `signoff run signoff/welsh_core.toml` passes on this state (DRC, LVS and core_loop at
-94.1 degrees), and the core grew from 425 x 456 um to 454 x 462 um. The output common mode at ff_hot_low was already over its 10 mV before the change (11.4
-and 12.3 mV) and is now 1 to 1.5 mV further out.
+94.1 degrees), and the core grew from 425 x 456 um to 454 x 462 um. The output common mode at
+ff_hot_low was already over its 10 mV before the change (11.4 and 12.3 mV) and moved 1 to 1.5 mV
+further out. The CMFB change of extracted-common-mode.md mends it.
 
 The loads now carry (548 - 10)/2 + 24 - 4.5 = 289 uA at the density of XM9 in the CMFB, which is
-ten times its 29 uA, so XM5/XM6 grew to 60 um and XM9 stays at 6 um. The comments of
-welsh_cmfb.spice still give the old ratio of 1:8.
+ten times its 29 uA, so XM5/XM6 grew to 60 um and XM9 stays at 6 um.
+
+With that CMFB change merged, the sign-off run of doc/runs/signoff-2026-12-23-margin.md reads
+214 uV worst (ss_hot) and 0.30 mV of hold settling at ss_hot, and the crossing run of
+doc/runs/crossings-2026-12-23.md reads 245.6 uV at ff_hot_low.
