@@ -43,7 +43,9 @@ CSUMN sumn vss 0.4p
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(clk) v(p1e) v(p1eb) v(p1) v(p1b) v(p2) v(p2b) v(p2e)
-.tran 10p 260n
+* The last edge read is the third rise of P1E near 207 ns. A 50 ps step moved no figure by more
+* than 2 ps against a 10 ps step at tt and cost a quarter of its time (by hand, 2026-12-23).
+.tran 50p 210n
 
 .control
 run
