@@ -6,10 +6,10 @@ CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest gds extracted signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, then the whole sign-off.
-test: pytest gds signoff
+test: pytest extracted signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -18,20 +18,26 @@ pytest:
 gds:
 	$(KLAYOUT) -r layout/welsh_core.py -rd out=build/gds/welsh_core.gds
 
+# Magic's extraction of the drawn core, written by signoff, with the parallel fingers of each
+# device merged into one instance; every bench of signoff/welsh.toml simulates this netlist.
+extracted: gds
+	signoff extract signoff/welsh_core.toml welsh_core
+	python3 layout/merge_fingers.py build/extracted/welsh_core.spice build/extracted/welsh_core.merged.spice
+
 doc/layout.png: gds
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/gds/welsh_core.gds -rd png=$@
 
-signoff: gds
+signoff: extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The main job: the SFDR record at one corner.
 sfdr: bench-sfdr
 
-$(addprefix bench-,$(BENCHES)): bench-%: gds
+$(addprefix bench-,$(BENCHES)): bench-%: extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Outside CI: each block's short bench at the crossings the locked corners leave out.
-crossings: gds
+crossings: extracted
 	for corner in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; \
 	done

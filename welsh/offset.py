@@ -1,13 +1,10 @@
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from welsh.trim import TrimError, TrimResult, search, trim_bits
+from welsh.trim import TrimError, search, trim_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -149,61 +146,19 @@ class NgspiceHolds:
         return [held[start:start + count] for start in range(0, len(held), count)]
 
 
-def typical_key(header: str) -> str:
-    """What the search at tt depends on: the typical models with the sample's seed, the netlist,
-    the bench parts and this measurement's own code. The corner's comment line is left out."""
-    digest = hashlib.sha256()
-    lines = [line for line in typical_header(header).splitlines() if not line.startswith("*")]
-    digest.update("\n".join(lines).encode())
-    for path in (os.environ["SIGNOFF_NETLIST"], os.path.expandvars(STDCELLS),
-                 ROOT / "benches" / "harness.spice", ROOT / "cells" / "welsh_sha.spice",
-                 ROOT / "welsh" / "offset.py", ROOT / "welsh" / "trim.py"):
-        digest.update(Path(path).read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def typical_search(header: str, folder: Path) -> TrimResult:
-    """The code search at tt, made once for each sample and read by the runs of its other corners.
-
-    The runs of one signoff run share their bench folder, so the record lives beside them and is
-    gone with the next run. A lock holds the other corners of the sample until the first run has
-    searched; a run that finds no record after a failed search searches again itself.
-    """
-    shared = folder.parent / "typical_search"
-    shared.mkdir(exist_ok=True)
-    key = typical_key(header)
-    record = shared / f"{key}.json"
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            data = json.loads(record.read_text())
-            print(f"offset: the search at tt was made in {data['folder']}", file=sys.stderr)
-            return TrimResult(code=data["code"], untrimmed=data["untrimmed"], trimmed=data["trimmed"],
-                              offsets={int(code): value for code, value in data["offsets"].items()})
-
-        # ngspice devices are silent in transient, so one hold per code is the average of any
-        # number. The first transient reads codes -2 to +2 as well, which hold every neighbour
-        # that the search asks for next when its estimate is within a step of zero.
-        typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=(-2, -1, 1, 2))
-        result = search(typical, count=1)
-        scratch = record.with_suffix(".part")
-        scratch.write_text(json.dumps({"folder": str(folder), "code": result.code,
-                                       "untrimmed": result.untrimmed, "trimmed": result.trimmed,
-                                       "offsets": {str(code): value for code, value in result.offsets.items()}}))
-        scratch.replace(record)
-        return result
-
-
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # CODE AT TT
-    # Each run of a sample made this search for itself until the sign-off run after commit
-    # 31a9d5d, and gave the same typical figures under every corner's models, since the seed draws
-    # the mismatch alike; so it is now made once a sample and shared.
-    result = typical_search(header, folder)
+    # ngspice devices are silent in transient, so one hold per code is the average of any number.
+    # The same sample gives the same typical figures in the run of every corner, which shows that
+    # its mismatch is drawn alike under each corner's models.
+    # The first transient reads codes -2 to +2 as well, which hold every neighbour that the search
+    # asks for next when its estimate is within a step of zero.
+    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=(-2, -1, 1, 2))
+    result = search(typical, count=1)
 
     # CODE AT THE CORNER
     # At the typical corner the search has already read both codes on the same models.
@@ -230,6 +185,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, TrimError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (SimulationError, TrimError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)

@@ -95,8 +95,9 @@ corner, the second the tests:
     make test
 
 `make test` runs the unit tests of the measurement and trim programs, draws the core
-(`make gds`, build/gds/welsh_core.gds), then runs `signoff run` on each configuration in
-`signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
+(`make gds`, build/gds/welsh_core.gds), has signoff extract it and merges the parallel fingers of
+each device into one instance (`make extracted`, build/extracted/welsh_core.merged.spice, see
+doc/notes/ci-budget.md), then runs `signoff run` on each configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
 `signoff sim runs/powerup.toml powerup --corner tt_ramp_100us` are the runs outside CI, and
 `make doc/layout.png` redraws the layout picture in doc/ from the GDS.
 

@@ -1,0 +1,58 @@
+# CI over its CPU budget on the extracted core
+
+## Symptom
+
+The whole CI run on commit 2da6805 took 165 CPU-minutes (doc/runs/signoff-2026-12-23-margin.md)
+against the budget of about 150, where the same benches on the schematic had taken 126. The
+offset row alone was about 75 of them.
+
+## Cause
+
+Magic writes every finger of the drawn core as its own MOS instance: 510 instances where the
+schematic has 153 devices, 72 of them PMOS bias and trim units of 0.5/4 um. ngspice evaluates
+each one at every timepoint, and on the offset bench the device load was about 3.8 ms of each
+iteration. The offset row repeats the code search at tt in the run of every corner (80 runs,
+three of four searches repeated), and the clock bench ran 50 ns past its last edge at a 10 ps
+step.
+
+## Attempts
+
+1. The search at tt made once a sample and shared by the runs of its other corners through a
+   record in the bench folder. CI took 118 CPU-minutes (18 min 19 s on 8 cores, commit 654f3ce,
+   green). It was taken out again before it landed: the project's notes on signoff say that
+   benches share no results and that nothing writes a cache, and the record was both.
+2. The clock bench ends at 210 ns, after the third rise of P1E near 207 ns, with a 50 ps step.
+   At tt its figures moved by at most 2 ps against the 10 ps step, and it took 14 s in place
+   of 51 s (by hand on 2026-12-23). Kept.
+3. The extracted netlist with the parallel fingers of each device merged into one instance with
+   m = N (layout/merge_fingers.py, `make extracted`), set as welsh_core's `extracted` netlist in
+   signoff/welsh.toml. Fingers of one device share all four nets, model, W and L; the kit scales
+   an instance's mismatch by 1/sqrt(m W L), the spread of the mean of N fingers; the junction
+   figures are linear in area and perimeter, so their means keep the totals. Every capacitor
+   and resistor is kept as Magic wrote it. Single runs at ss_hot against Magic's own netlist:
+
+   | Figure | Magic's netlist | Merged | CPU time |
+   |---|---|---|---|
+   | settle.error_mv | 0.3033 | 0.3081 | 150 s against 73 s |
+   | settle.output_cm_hold_mv | 7.703 | 7.7185 | |
+   | noise.output_uv | 213.57 | 213.56 | |
+   | loop_hold.pm_deg | 94.445 | 94.445 | |
+   | loop_cm.pm_deg | 62.800 | 63.008 | |
+
+   A whole run of the rows on the merged netlist (`signoff run signoff/welsh.toml --only
+   faults`, whose clean pass runs every row but sfdr and power) put the staircase INL at ss_hot
+   at 0.3285 mV against 0.3726 mV in the CI run of commit 654f3ce on Magic's netlist, and moved
+   the other worst figures by under 2%. The offset samples draw their mismatch on other
+   instances, so they are new samples: after trim 0.204 mV worst (ss_hot sample 4) against
+   0.272 mV. Both planted circuit faults were caught on the merged netlist.
+
+   One offset run at ss_cold (search at tt and the corner transient) took 29 s in place of
+   about 69 s. The differences sit where the figure is a small residual or an operating point
+   of a floating node: settle's error is 4.8 uV out of a 0.4 V hold, and the summing-node
+   common mode in hold, which only femtoampere leakage defines, reads 0.611 against 0.605 V.
+   Kept.
+
+## Fix
+
+Attempts 2 and 3. signoff/welsh_core.toml still simulates Magic's own netlist for its row, so
+the drawn core is judged once on each. The CI record after the change is in doc/runs/.
