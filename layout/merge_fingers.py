@@ -1,19 +1,8 @@
-"""Merge the parallel MOS fingers of an extracted netlist into one instance with m = N.
-
-Magic writes every finger of the drawn core as its own MOS instance, 510 of them where the
-schematic has 153 distinct devices, and the simulator evaluates each one at every timepoint. The
-fingers of one device share drain, gate, source, bulk, model, W and L, so one instance with m = N
-carries the same current, charge and noise. The kit scales the mismatch of an instance by
-1/sqrt(m W L), the spread of the mean of N independent fingers. Drain and source junctions are
-linear in area and perimeter, so each merged side gets the mean of its fingers' figures, the
-side named by the finger's own orientation. Every capacitor and resistor is kept as written.
-
-    python3 layout/merge_fingers.py build/extracted/welsh_core.spice OUT.spice
-"""
 import re
 import sys
 from pathlib import Path
 
+USAGE = "python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice"
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 JUNCTION = ("ad", "as", "pd", "ps")
 
@@ -31,7 +20,9 @@ def parse_value(text: str) -> float:
 
 
 def merge(lines: list[str]) -> tuple[list[str], int, int]:
-    """Return the merged lines, and the MOS instance counts before and after."""
+    # Fingers that share all four nets, model, W and L become one instance with m = N. The kit
+    # scales an instance's mismatch by 1/sqrt(m W L), the spread of the mean of N fingers, and
+    # the junctions are linear in area and perimeter, so each side keeps the mean of its fingers.
     groups: dict[tuple, dict] = {}
     order: list[tuple] = []
     out: list[str] = []
@@ -61,13 +52,13 @@ def merge(lines: list[str]) -> tuple[list[str], int, int]:
         count = parse_value(params.pop("m", "1"))
         junction = {name: parse_value(params.pop(name)) for name in JUNCTION}
         low, high = sorted((drain, source))
-        if drain != low:  # read the finger from the other side
+        if drain != low:  # finger drawn the other way round
             junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
         key = (model, low, gate, high, bulk, tuple(sorted(params.items())))
         if key not in groups:
             groups[key] = {"m": 0.0, **{name: 0.0 for name in JUNCTION}}
             order.append(key)
-            out.append(key)  # placeholder, written below in the place of the first finger
+            out.append(key)  # written in the place of the first finger
         group = groups[key]
         group["m"] += count
         for name in JUNCTION:
@@ -92,7 +83,7 @@ def merge(lines: list[str]) -> tuple[list[str], int, int]:
 
 def main() -> int:
     if len(sys.argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print(f"usage: {USAGE}", file=sys.stderr)
         return 2
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     try:

@@ -49,6 +49,26 @@ before the supply reaches 90%, so the slow ramp starts the macro well inside the
 row's figure is the worse case, 0.20 us.
 
 The same run was started again on commit 456e381, with the larger op-amp and the cascoded CMFB
-tails, and was stopped by mistake after 62 CPU-minutes, before it ended. The 100 us ramp has
-therefore not been run on the circuit of today's sign-off, and the case stands in
-signoff/pending until it is.
+tails, and was stopped by mistake after 62 CPU-minutes, before it ended.
+
+## Third run, on the circuit of the sign-off
+
+The run was made again on commit 31a9d5d, whose cells are those of the sign-off run of
+doc/runs/signoff-2026-12-23-margin.md, on Magic's extraction of the core before its fingers
+were merged, with
+
+    signoff sim runs/powerup.toml powerup --corner tt_ramp_100us --out /work/runs/powerup100
+
+It took 58 CPU-minutes (59 min 48 s of wall time).
+
+| Figure | Value |
+|---|---|
+| supply at 90% | 90.0 us |
+| IBIAS at 90%, after the supply | 0.05 us |
+| VBN and VSG of VBP at 90%, after the supply | -32.3 and -28.5 us |
+| held output at the end (input 0.25 V differential) | 0.2494 V |
+| ramp case, settled after the supply's 90% point | -7.3 us |
+| case with the supply up and the held nodes at 0 V | 0.20 us |
+
+The held output is within 1 mV of its final value 7.3 us before the supply reaches 90%, and the
+row's figure is again the stuck case, 0.20 us against the 5 us of the startup row.
