@@ -4,7 +4,10 @@ WELSH SFDR and power, 64 held samples of a full-scale sine at bin 31
 * gmin stepping never converges on the macro's operating point, while source stepping and the
 * transient operating point after it do, so it is left out (figures alike to six digits, 8 to 17 s
 * less a run).
-.option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
+* The truncation error is held at trtol=3 in place of 7. With 7 the record stopped at tt on a
+* timestep too small, and a smaller step limit moved the spurs by up to 9 dB; with 3 they agree
+* within 0.3 dB with reltol=1e-4 at 60% of its time (by hand at tt, 2026-12-23).
+.option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12 trtol=3
 
 .param fs=10e6 nrec=64 nbin=31 nwarm=4
 .param fin={nbin*fs/nrec} amp=0.25
