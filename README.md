@@ -45,28 +45,29 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-margin.md (`bash .ci/run`
-on a clean clone of commit 2da6805, with an empty HOME). Every row was judged at the four locked
+Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-merged.md (`bash .ci/run`
+on a clean clone of commit 56c6735, with an empty HOME). Every row was judged at the four locked
 corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from the
-drawn layout (capacitance only) and the clock generator and bias as schematic, with a 20-sample
-mismatch run for the offset. signoff's own table labels these rows "met on the schematic"
-because the clock generator and bias are not drawn. A schematic run of the same circuit at the
-four corners was not made, so no schematic column is given.
+drawn layout (capacitance only, each device's parallel fingers merged into one instance) and the
+clock generator and bias as schematic, with a 20-sample mismatch run for the offset. signoff's
+own table labels these rows "met on the schematic" because the clock generator and bias are not
+drawn. A schematic run of the same circuit at the four corners was not made, so no schematic
+column is given.
 
 | Row | Limit | Extracted core, worst | Corner |
 |---|---|---|---|
-| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 67.8 dB (82.4 dB at tt) | ss_cold |
-| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.30 mV | ss_hot |
+| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 67.7 dB (81.9 dB at tt) | ss_cold |
+| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.31 mV | ss_hot |
 | Output noise, estimated from .noise of both phases | at most 250 uV | 214 uV | ss_hot |
-| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.27 mV | ff_cold |
-| Offset before trim, 20 mismatch samples | printed | 0.004 to 0.49 mV | |
+| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.20 mV | ss_hot |
+| Offset before trim, 20 mismatch samples | printed | 0.003 to 0.48 mV | |
 | Trim range at the input | at least 3.0 mV | 5.2 mV | ff_cold |
-| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 94.0, 77.2, 55.3 degrees | |
+| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 94.1, 77.2, 55.3 degrees | |
 | Power-up from zero supply | at most 5 us | 0.30 us | every corner |
 | Power | at most 3.0 mW | 1.97 mW | tt |
-| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.08 mV, 0.37 mV | tt, ss_hot |
+| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.07 mV, 0.33 mV | tt, ss_hot |
 | Staircase gain (own row) | 0.995 to 1.005 | 0.9973 | ss_hot |
-| Output common mode at full scale (own rows) | at most 10 mV | 4.1 mV in sample, 7.7 mV in hold | ss_hot |
+| Output common mode at full scale (own rows) | at most 10 mV | 4.2 mV in sample, 7.7 mV in hold | ss_hot |
 | Input-pair tail voltage in sample (own row) | at least 0.1 V | 0.147 V | ss_cold |
 | Hold phase margin of the extracted core alone | at least 55 degrees | met (signoff/welsh_core.toml) | |
 | Model agreement | at most 2 dB | not built | |

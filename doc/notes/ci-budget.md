@@ -29,7 +29,9 @@ step.
    signoff/welsh.toml. Fingers of one device share all four nets, model, W and L; the kit scales
    an instance's mismatch by 1/sqrt(m W L), the spread of the mean of N fingers; the junction
    figures are linear in area and perimeter, so their means keep the totals. Every capacitor
-   and resistor is kept as Magic wrote it. Single runs at ss_hot against Magic's own netlist:
+   and resistor is kept as Magic wrote it. The kit draws the W and L mismatch once an instance
+   and does not scale it by m, so a merged device spreads in W and L as the schematic's ng
+   device does, a little more than Magic's separate fingers. Single runs at ss_hot against Magic's own netlist:
 
    | Figure | Magic's netlist | Merged | CPU time |
    |---|---|---|---|
@@ -55,4 +57,6 @@ step.
 ## Fix
 
 Attempts 2 and 3. signoff/welsh_core.toml still simulates Magic's own netlist for its row, so
-the drawn core is judged once on each. The CI record after the change is in doc/runs/.
+the drawn core is judged once on each. The whole CI run on commit 56c6735 took 82 CPU-minutes
+(doc/runs/signoff-2026-12-23-merged.md), where the SFDR record also needed a tighter truncation
+error after a timestep failure at tt on the merged netlist.
