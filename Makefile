@@ -6,13 +6,17 @@ CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds extracted signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest model gds extracted signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
 
-# The test command of the project: unit tests, the drawn core, then the whole sign-off.
-test: pytest extracted signoff
+# The test command of the project: unit tests, the drawn core, the model, then the whole sign-off.
+test: pytest extracted model signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# The real-number model and its testbench, built by Verilator into build/model/welsh_sha_tb.
+model:
+	python3 -m welsh.model build/model
 
 # The drawn core, rebuilt every time because the script reads its sizes from cells/.
 gds:

@@ -97,7 +97,9 @@ corner, the second the tests:
 `make test` runs the unit tests of the measurement and trim programs, draws the core
 (`make gds`, build/gds/welsh_core.gds), has signoff extract it and merges the parallel fingers of
 each device into one instance (`make extracted`, build/extracted/welsh_core.merged.spice, see
-doc/notes/ci-budget.md), then runs `signoff run` on each configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
+doc/notes/ci-budget.md), builds the real-number model of the macro with Verilator (`make model`,
+build/model/welsh_sha_tb, described in the design note "Real-number model"), then runs
+`signoff run` on each configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
 `signoff sim runs/powerup.toml powerup --corner tt_ramp_100us` are the runs outside CI, and
 `make doc/layout.png` redraws the layout picture in doc/ from the GDS.
 
@@ -115,7 +117,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | cells | One SPICE subcircuit a block |
 | benches | ngspice testbenches and their harness |
-| welsh | Spectrum, staircase, offset and production trim programs |
+| model | Real-number SystemVerilog model of the macro and its testbench |
+| welsh | Spectrum, staircase, offset, model and production trim programs |
 | tests | Unit tests, their inputs (tests/cases) and planted faults (tests/faults) |
 | layout | klayout.db script that draws welsh_core, and the script of its picture |
 | signoff | Sign-off configurations of the macro (welsh) and the drawn core (welsh_core), the locked limits and the list of open items |
