@@ -6,10 +6,10 @@ package welsh_model_pkg;
   typedef string words_t[$];
 
   // PARAMETER FILE
-  localparam int PARAMETER_COUNT = 21;
+  localparam int PARAMETER_COUNT = 27;
   localparam string PARAMETER_NAMES[PARAMETER_COUNT] = '{
-    "c1", "c2", "cp", "cs", "rsrc", "ron0", "ron1", "ron2", "a0", "a1", "a2", "gbw", "slew",
-    "t_hold", "q0", "q1", "q2", "offset", "trim_step", "noise_sample", "noise_hold"
+    "c1", "c2", "cp", "cs", "rsrc", "ron0", "ron1", "ron2", "ron4", "a0", "a1", "a2", "a3", "a4",
+    "gbw", "slew", "t_hold", "q0", "q1", "q2", "q3", "q4", "q5", "offset", "trim_step", "noise_sample", "noise_hold"
   };
   localparam int POSITIVE_COUNT = 6;
   localparam string POSITIVE_NAMES[POSITIVE_COUNT] = '{"c1", "c2", "a0", "gbw", "slew", "t_hold"};

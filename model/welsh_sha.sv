@@ -21,9 +21,9 @@ module welsh_sha
   localparam real PI = 3.141592653589793;
   localparam int FIXED_POINT_STEPS = 6;
 
-  real c1, c2, cp, cs, rsrc, ron0, ron1, ron2;
-  real a0, a1, a2, gbw, slew, t_hold;
-  real q0, q1, q2, offset, trim_step, noise_sample, noise_hold;
+  real c1, c2, cp, cs, rsrc, ron0, ron1, ron2, ron4;
+  real a0, a1, a2, a3, a4, gbw, slew, t_hold;
+  real q0, q1, q2, q3, q4, q5, offset, trim_step, noise_sample, noise_hold;
   real beta;
   longint unsigned state;
   real rise_time;
@@ -41,15 +41,21 @@ module welsh_sha
     ron0 = value["ron0"];
     ron1 = value["ron1"];
     ron2 = value["ron2"];
+    ron4 = value["ron4"];
     a0 = value["a0"];
     a1 = value["a1"];
     a2 = value["a2"];
+    a3 = value["a3"];
+    a4 = value["a4"];
     gbw = value["gbw"];
     slew = value["slew"];
     t_hold = value["t_hold"];
     q0 = value["q0"];
     q1 = value["q1"];
     q2 = value["q2"];
+    q3 = value["q3"];
+    q4 = value["q4"];
+    q5 = value["q5"];
     offset = value["offset"];
     trim_step = value["trim_step"];
     noise_sample = value["noise_sample"];
@@ -65,13 +71,13 @@ module welsh_sha
   // SAMPLE
   function automatic real tracked(real v, real slope);
     real x = v - VCM;
-    real ron = ron0 + ron1 * x + ron2 * x * x;
+    real ron = ron0 + ron1 * x + ron2 * x * x + ron4 * x * x * x * x;
     return v - (rsrc + ron) * cs * slope;
   endfunction
 
   // CHARGE REDISTRIBUTION
   function automatic real open_loop_gain(real v);
-    return a0 * (1.0 + a1 * v + a2 * v * v);
+    return a0 * (1.0 + a1 * v + a2 * v * v + a3 * v * v * v + a4 * v * v * v * v);
   endfunction
 
   function automatic real redistributed(real d);
@@ -86,7 +92,7 @@ module welsh_sha
   endfunction
 
   function automatic real injected(real d);
-    return q0 + q1 * d + q2 * d * d;
+    return q0 + d * (q1 + d * (q2 + d * (q3 + d * (q4 + d * q5))));
   endfunction
 
   // HOLD SETTLING

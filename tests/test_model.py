@@ -23,8 +23,8 @@ def binary(tmp_path_factory):
 
 def ideal(**changes):
     values = read_params(TYPICAL) | {
-        "a0": 1e12, "a1": 0.0, "a2": 0.0, "cp": 0.0, "cs": 0.0, "rsrc": 0.0, "ron0": 0.0,
-        "ron1": 0.0, "ron2": 0.0, "q0": 0.0, "q1": 0.0, "q2": 0.0, "gbw": 1e15, "slew": 1e15,
+        "a0": 1e12, "a1": 0.0, "a2": 0.0, "a3": 0.0, "a4": 0.0, "ron4": 0.0, "cp": 0.0, "cs": 0.0, "rsrc": 0.0, "ron0": 0.0,
+        "ron1": 0.0, "ron2": 0.0, "q0": 0.0, "q1": 0.0, "q2": 0.0, "q3": 0.0, "q4": 0.0, "q5": 0.0, "gbw": 1e15, "slew": 1e15,
         "offset": 0.0,
     }
     return values | changes

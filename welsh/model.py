@@ -16,8 +16,8 @@ VERILATOR_FLAGS = ["--binary", "--timing", "--build-jobs", "2"]
 COMPILER_VARIABLES = ("CFLAGS", "CXXFLAGS", "CPPFLAGS", "LDFLAGS", "OPT", "OPT_FAST", "OPT_SLOW", "OPT_GLOBAL")
 
 NAMES = (
-    "c1", "c2", "cp", "cs", "rsrc", "ron0", "ron1", "ron2", "a0", "a1", "a2", "gbw", "slew",
-    "t_hold", "q0", "q1", "q2", "offset", "trim_step", "noise_sample", "noise_hold",
+    "c1", "c2", "cp", "cs", "rsrc", "ron0", "ron1", "ron2", "ron4", "a0", "a1", "a2", "a3", "a4",
+    "gbw", "slew", "t_hold", "q0", "q1", "q2", "q3", "q4", "q5", "offset", "trim_step", "noise_sample", "noise_hold",
 )
 POSITIVE = ("c1", "c2", "a0", "gbw", "slew", "t_hold")
 NONNEGATIVE = ("cp", "cs", "rsrc", "noise_sample", "noise_hold")
@@ -122,12 +122,12 @@ def _params_path(params: str | Path | Mapping[str, float], folder: Path, name: s
     if isinstance(params, Mapping):
         path = folder / f"{name}.params"
         write_params(path, params)
-        return path
+        return path.resolve()
     return Path(params).resolve()
 
 
 def _run(binary: str | Path, params, folder: str | Path, name: str, arguments: list[str]) -> list[tuple[int, float]]:
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / f"{name}.txt"
     out.unlink(missing_ok=True)

@@ -11,12 +11,12 @@ We write x for the excursion of one input side from VCM (0.6 V) and d for the di
 sampled input. The held differential output is built in this order:
 
 1. Each side is sampled where CLK falls, late by its tracking lag, as
-   v - (rsrc + ron0 + ron1 x + ron2 x^2) cs dv/dt. The ron1 term cancels between the two sides
+   v - (rsrc + ron0 + ron1 x + ron2 x^2 + ron4 x^4) cs dv/dt. The ron1 term cancels between the two sides
    of a balanced input.
 2. Charge conservation on C1 and C2 gives out = d (c2/c1) / (1 + 1/(A(out) beta)) with
-   beta = c1/(c1 + c2 + cp) and A(v) = a0 (1 + a1 v + a2 v^2). Six fixed-point steps start from
+   beta = c1/(c1 + c2 + cp) and A(v) = a0 (1 + a1 v + a2 v^2 + a3 v^3 + a4 v^4). Six fixed-point steps start from
    the ideal d c2/c1. A gain that is not positive stops the run.
-3. The switch charge q0 + q1 d + q2 d^2 over c1, the offset and trim_step times the code are
+3. The switch charge q0 + q1 d + ... + q5 d^5 over c1, the offset and trim_step times the code are
    added.
 4. The output settles from 0 V. It slews at `slew` while the remaining error exceeds slew tau,
    and settles exponentially with tau = 1/(2 pi gbw beta) for the rest of t_hold.
@@ -40,12 +40,12 @@ the model with `$fatal`. welsh.model.read_params applies the same checks.
 | cp | F | Summing-node capacitance, per side | not negative |
 | cs | F | Capacitance that the input switch charges while tracking | not negative |
 | rsrc | ohm | Source resistance per side | not negative |
-| ron0, ron1, ron2 | ohm, ohm/V, ohm/V^2 | Input switch resistance against x | |
-| a0, a1, a2 | 1, 1/V, 1/V^2 | Open-loop gain against the differential output | a0 positive |
+| ron0, ron1, ron2, ron4 | ohm, ohm/V, ohm/V^2, ohm/V^4 | Input switch resistance against x | |
+| a0, a1 to a4 | 1, 1/V to 1/V^4 | Open-loop gain against the differential output | a0 positive |
 | gbw | Hz | Gain-bandwidth of the op-amp | positive |
 | slew | V/s | Slew rate of the differential output | positive |
 | t_hold | s | Settling time in hold | positive |
-| q0, q1, q2 | C, C/V, C/V^2 | Switch charge against d | |
+| q0 to q5 | C, C/V to C/V^5 | Charge that the switches inject and the plate junctions hold, against d | |
 | offset | V | Differential output offset | |
 | trim_step | V | Output change per trim code | |
 | noise_sample, noise_hold | V | rms differential output noise frozen in sample and added in hold | not negative |
