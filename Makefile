@@ -1,12 +1,12 @@
 CORNER ?= tt
 CONFIG := signoff/welsh.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sfdr settle noise offset trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb
+BENCHES := sfdr settle noise offset offset_known offset_end trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb
 CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise sfdr
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest gds extracted signoff sfdr crossings $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest gds extracted signoff sfdr crossings trim32 $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, then the whole sign-off.
 test: pytest extracted signoff
@@ -41,6 +41,11 @@ crossings: extracted
 	for corner in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; \
 	done
+
+# Outside CI: the production trim program with 32 holds a code, at tt with zero input. signoff sim
+# draws no fewer than two mismatch samples, so samples 1 and 2 run side by side.
+trim32: extracted
+	signoff sim runs/trim32.toml trim_32 --corner tt --samples 2 -j 2 --out build/trim32
 
 clean:
 	rm -rf build

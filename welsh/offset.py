@@ -1,10 +1,12 @@
+import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from welsh.trim import TrimError, search, trim_bits
+from welsh.trim import TrimError, TrimResult, search, trim_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,6 +16,7 @@ PERIOD_NS = 100
 WARM_CYCLES = 0
 SETTLE_CYCLES = 0
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INPUT_CM = 0.6
 
 # The typical sections that replace the corner's, keeping the mismatch and the seed.
 TYPICAL = [
@@ -39,24 +42,39 @@ def typical_header(text: str) -> str:
     return text
 
 
-def pwl(times_levels: list[tuple[float, int]], vdd: float) -> str:
+def pwl(times_values: list[tuple[float, float]]) -> str:
     points = []
     previous = None
-    for time_ns, level in times_levels:
-        if previous is not None and level != previous:
-            points.append(f"{time_ns}n {previous * vdd} {time_ns + 1}n {level * vdd}")
-        elif previous is None:
-            points.append(f"0 {level * vdd}")
-        previous = level
+    for time_ns, value in times_values:
+        if previous is None:
+            points.append(f"0 {value:.9g}")
+        elif value != previous:
+            points.append(f"{time_ns}n {previous:.9g} {time_ns + 1}n {value:.9g}")
+        previous = value
     return "pwl(" + " ".join(points) + ")"
 
 
-class NgspiceHolds:
-    """Held outputs of the transistor macro with a zero input, one transient per call.
+def held_values(text: str, total: int, name: str) -> list[float]:
+    values = {}
+    for match in re.finditer(r"^held_(\d+) = (\S+)$", text, flags=re.MULTILINE):
+        try:
+            values[int(match.group(1))] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{name}: reading {match.group(1)} is {match.group(2)!r}") from None
+    held = []
+    for index in range(total):
+        if index not in values or not math.isfinite(values[index]):
+            raise SimulationError(f"{name}: no reading {index}")
+        held.append(values[index])
+    return held
 
-    The operating point costs more than a held cycle, so each transient also reads the codes of
-    read_ahead that it was not asked for, and a later call that asks only for codes already read
-    (with the same count) is answered from them.
+
+class NgspiceHolds:
+    """Held outputs of the transistor macro, one transient per call.
+
+    Every cycle of a transient holds one differential input and one code. hold() keeps the input
+    at zero and also reads the codes of read_ahead that it was not asked for, and a later call
+    that asks only for codes already read (with the same count) is answered from them.
     """
 
     def __init__(self, header: str, vdd: float, folder: Path, tag: str, read_ahead: tuple[int, ...] = ()):
@@ -65,42 +83,55 @@ class NgspiceHolds:
         self.folder = folder
         self.tag = tag
         self.read_ahead = read_ahead
-        self.read: dict[tuple[int, int], list[float]] = {}
+        self.read: dict[tuple[float, int, int], list[float]] = {}
         self.runs = 0
 
     def hold(self, codes: list[int], count: int) -> list[list[float]]:
-        if all((code, count) in self.read for code in codes):
-            return [self.read[(code, count)] for code in codes]
-        wanted = list(codes) + [code for code in self.read_ahead if code not in codes]
-        for code, values in zip(wanted, self._transient(wanted, count)):
-            self.read[(code, count)] = values
-        return [self.read[(code, count)] for code in codes]
+        keys = [(0.0, code, count) for code in codes]
+        if not all(key in self.read for key in keys):
+            wanted = list(codes) + [code for code in self.read_ahead if code not in codes]
+            self.measure([(0.0, code) for code in wanted], count)
+        return [self.read[key] for key in keys]
 
-    def _transient(self, codes: list[int], count: int) -> list[list[float]]:
-        self.runs += 1
-        name = f"{self.tag}_{self.runs}"
-        schedule = [0] * WARM_CYCLES
+    def measure(self, groups: list[tuple[float, int]], count: int) -> None:
+        for (differential, code), values in zip(groups, self._transient(groups, count)):
+            self.read[(differential, code, count)] = values
+
+    def deck(self, groups: list[tuple[float, int]], count: int) -> tuple[str, int]:
+        schedule = [(0.0, 0)] * WARM_CYCLES
         reads = []
-        for code in codes:
-            schedule += [code] * SETTLE_CYCLES
-            reads.append(list(range(len(schedule), len(schedule) + count)))
-            schedule += [code] * count
+        for group in groups:
+            schedule += [group] * SETTLE_CYCLES
+            reads += range(len(schedule), len(schedule) + count)
+            schedule += [group] * count
 
-        # Pins change 10 ns into each sample phase, while the trim cells sit at the code-0 pattern.
+        # Pins and inputs change 10 ns into each sample phase, while the trim cells sit at the
+        # code-0 pattern.
         sources = []
         for pin in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"):
-            levels = [(cycle * PERIOD_NS + 10, trim_bits(code)[pin]) for cycle, code in enumerate(schedule)]
-            sources.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(levels, self.vdd)}")
+            levels = [(cycle * PERIOD_NS + 10, trim_bits(code)[pin] * self.vdd)
+                      for cycle, (_, code) in enumerate(schedule)]
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(levels)}")
+        inputs = "vcms vcms"
+        if any(differential for differential, _ in schedule):
+            inputs = "inps inns"
+            for net, sign in (("inps", 1), ("inns", -1)):
+                levels = [(cycle * PERIOD_NS + 10, INPUT_CM + sign * differential / 2)
+                          for cycle, (differential, _) in enumerate(schedule)]
+                sources.append(f"v{net} {net} 0 {pwl(levels)}")
 
         measures = []
-        for index, cycle in enumerate(c for read in reads for c in read):
+        for index, cycle in enumerate(reads):
             measures.append(f"meas tran t{index} when v(p2e)={self.vdd / 2} fall={cycle + 1}")
             measures.append(f"meas tran h{index} find outd at=$&t{index}")
             measures.append(f'echo "held_{index} = $&h{index}"')
 
+        title = f"WELSH offset, codes {' '.join(str(code) for _, code in groups)}"
+        if inputs != "vcms vcms":
+            title += f", inputs {' '.join(f'{1e3 * differential:g}' for differential, _ in groups)} mV"
         stop_ns = (len(schedule) + 0.5) * PERIOD_NS
-        deck = "\n".join([
-            f"WELSH offset, codes {' '.join(str(code) for code in codes)}",
+        text = "\n".join([
+            title,
             self.header,
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {os.path.expandvars(STDCELLS)}",
@@ -115,7 +146,7 @@ class NgspiceHolds:
             "vcm vcms 0 0.6",
             f"vclk clks 0 pulse({self.vdd} 0 50n 0.5n 0.5n 49.5n {PERIOD_NS}n)",
             *sources,
-            "xbench vcms vcms clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench",
+            f"xbench {inputs} clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench",
             ".control",
             "save v(vdd) v(outp) v(outn) v(p2e)",
             f"tran 0.2n {stop_ns}n 0 5n",
@@ -125,8 +156,14 @@ class NgspiceHolds:
             ".end",
             "",
         ])
+        return text, len(reads)
+
+    def _transient(self, groups: list[tuple[float, int]], count: int) -> list[list[float]]:
+        self.runs += 1
+        name = f"{self.tag}_{self.runs}"
+        text, total = self.deck(groups, count)
         path = self.folder / f"{name}.sp"
-        path.write_text(deck)
+        path.write_text(text)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                 capture_output=True, text=True, timeout=1800)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -134,31 +171,91 @@ class NgspiceHolds:
             raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
         if re.search(r"^\s*(Error|.*failed!)", result.stdout, flags=re.MULTILINE):
             raise SimulationError(f"{name}: ngspice reported an error, see {name}.log")
-
-        values = {}
-        for match in re.finditer(r"^held_(\d+) = (\S+)$", result.stdout, flags=re.MULTILINE):
-            values[int(match.group(1))] = float(match.group(2))
-        held = []
-        for index in range(sum(len(read) for read in reads)):
-            if index not in values:
-                raise SimulationError(f"{name}: no reading {index}")
-            held.append(values[index])
-        return [held[start:start + count] for start in range(0, len(held), count)]
+        held = held_values(result.stdout, total, name)
+        return [held[start:start + count] for start in range(0, total, count)]
 
 
-def main() -> int:
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+# SEARCH OVER SEVERAL INPUTS
 
+class Unread(Exception):
+    pass
+
+
+class Readings:
+    """The readings of one input so far, as a HoldSource that stops the search at a code not read yet."""
+
+    def __init__(self, holds: NgspiceHolds, differential: float):
+        self.holds = holds
+        self.differential = differential
+
+    def hold(self, codes: list[int], count: int) -> list[list[float]]:
+        missing = [(self.differential, code) for code in codes
+                   if (self.differential, code, count) not in self.holds.read]
+        if missing:
+            raise Unread(missing)
+        return [self.holds.read[(self.differential, code, count)] for code in codes]
+
+
+def search_inputs(holds: NgspiceHolds, differentials: list[float], count: int = 1) -> dict[float, TrimResult]:
+    # Each pass runs every search again on the readings so far, then reads all the codes that the
+    # searches asked for next in one transient, so the inputs share their operating points.
+    while True:
+        results, wanted = {}, []
+        for differential in differentials:
+            try:
+                results[differential] = search(Readings(holds, differential), count)
+            except Unread as unread:
+                wanted += unread.args[0]
+        if not wanted:
+            return results
+        holds.measure(wanted, count)
+        if any((differential, code, count) not in holds.read for differential, code in wanted):
+            raise SimulationError("a transient left codes unread")
+
+
+# FIGURES
+
+def known_figures(results: dict[float, TrimResult], trimmed: dict[float, float]) -> dict[str, float]:
+    figures = {}
+    for differential, result in sorted(results.items(), reverse=True):
+        sign = "positive" if differential > 0 else "negative"
+        figures[f"typical_untrimmed_{sign}_mv"] = 1e3 * result.untrimmed
+        figures[f"code_{sign}"] = result.code
+        figures[f"trimmed_{sign}_mv"] = 1e3 * trimmed[differential]
+    figures["trimmed_mv"] = 1e3 * max(abs(value) for value in trimmed.values())
+    figures["nonzero_codes"] = sum(result.code != 0 for result in results.values())
+    return figures
+
+
+def known_offset(header: str, vdd: float, folder: Path, differential: float) -> dict[str, float]:
+    # CODES AT TT
+    # Both signs share each transient. Reading codes ahead does not pay here: on the merged
+    # netlist the operating point costs about 3 s, as much as one held cycle, and the search's
+    # last three codes move with the sample's own offset over about five codes.
+    inputs = [differential, -differential]
+    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical")
+    results = search_inputs(typical, inputs)
+
+    # CODES AT THE CORNER
+    if typical_header(header) == header:
+        trimmed = {value: results[value].trimmed for value in inputs}
+    else:
+        corner = NgspiceHolds(header, vdd, folder, "corner")
+        corner.measure([(value, results[value].code) for value in inputs], 1)
+        trimmed = {value: corner.read[(value, results[value].code, 1)][0] for value in inputs}
+    return known_figures(results, trimmed)
+
+
+def zero_input(header: str, vdd: float, folder: Path, count: int) -> dict[str, float]:
     # CODE AT TT
     # ngspice devices are silent in transient, so one hold per code is the average of any number.
     # The same sample gives the same typical figures in the run of every corner, which shows that
     # its mismatch is drawn alike under each corner's models.
-    # The first transient reads codes -2 to +2 as well, which hold every neighbour that the search
-    # asks for next when its estimate is within a step of zero.
-    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=(-2, -1, 1, 2))
-    result = search(typical, count=1)
+    # With one hold per code the first transient reads codes -2 to +2 as well, which hold every
+    # neighbour that the search asks for next when its estimate is within a step of zero.
+    read_ahead = (-2, -1, 1, 2) if count == 1 else ()
+    typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical", read_ahead=read_ahead)
+    result = search(typical, count=count)
 
     # CODE AT THE CORNER
     # At the typical corner the search has already read both codes on the same models.
@@ -171,20 +268,44 @@ def main() -> int:
         else:
             untrimmed, trimmed = (values[0] for values in corner.hold([0, result.code], 1))
 
-    for code, offset in result.offsets.items():
-        print(f"typical_code_{code + 16:02d}_mv = {1e3 * offset:.4f}")
-    print(f"typical_untrimmed_mv = {1e3 * result.untrimmed:.4f}")
-    print(f"corner_signed_untrimmed_mv = {1e3 * untrimmed:.4f}")
-    print(f"corner_signed_trimmed_mv = {1e3 * trimmed:.4f}")
-    print(f"code = {result.code}")
-    print(f"untrimmed_mv = {1e3 * abs(untrimmed):.4f}")
-    print(f"trimmed_mv = {1e3 * abs(trimmed):.4f}")
+    figures = {f"typical_code_{code + 16:02d}_mv": 1e3 * offset for code, offset in result.offsets.items()}
+    if count > 1:
+        figures["reading_spread_uv"] = 1e6 * max(max(values) - min(values) for values in typical.read.values())
+    figures |= {
+        "typical_untrimmed_mv": 1e3 * result.untrimmed,
+        "corner_signed_untrimmed_mv": 1e3 * untrimmed,
+        "corner_signed_trimmed_mv": 1e3 * trimmed,
+        "code": result.code,
+        "untrimmed_mv": 1e3 * abs(untrimmed),
+        "trimmed_mv": 1e3 * abs(trimmed),
+    }
+    return figures
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m welsh.offset")
+    parser.add_argument("--known", type=float, help="differential input in volts, searched with both signs")
+    parser.add_argument("--count", type=int, default=1, help="held cycles averaged per code")
+    args = parser.parse_args(argv)
+    if args.known is not None and not args.known > 0:
+        parser.error("--known must be a positive voltage")
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if args.known is None:
+        figures = zero_input(header, vdd, folder, args.count)
+    else:
+        figures = known_offset(header, vdd, folder, args.known)
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SimulationError, TrimError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,176 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from welsh import offset
+from welsh.offset import (NgspiceHolds, SimulationError, held_values, known_figures, known_offset,
+                          search_inputs)
+from welsh.trim import TrimResult, trim_bits
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 0.4e-3
+OFFSET = 0.1e-3
+KNOWN = 3e-3
+
+
+def held(differential, code, step=STEP, offset=OFFSET):
+    return differential + offset - step * code
+
+
+class Macro:
+    def __init__(self, step=STEP, drop=None):
+        self.step = step
+        self.drop = drop
+        self.read = {}
+        self.transients = []
+
+    def measure(self, groups, count):
+        self.transients.append(list(groups))
+        for differential, code in groups:
+            if (differential, code) != self.drop:
+                self.read[(differential, code, count)] = [held(differential, code, self.step)] * count
+
+
+# SEARCH OVER BOTH SIGNS
+
+@pytest.mark.parametrize("step, positive, negative", [
+    (STEP, 8, -7),          # 3.1 mV / 0.4 mV = 7.75 and -2.9 mV / 0.4 mV = -7.25
+    (-STEP, -8, 7),         # trim pushing the other way
+    (2 * STEP, 4, -4),      # 3.875 and -3.625
+])
+def test_codes_of_both_signs(step, positive, negative):
+    macro = Macro(step)
+    results = search_inputs(macro, [KNOWN, -KNOWN])
+    assert results[KNOWN].code == positive
+    assert results[-KNOWN].code == negative
+    assert results[KNOWN].untrimmed == pytest.approx(KNOWN + OFFSET)
+    assert results[-KNOWN].untrimmed == pytest.approx(-KNOWN + OFFSET)
+    assert results[KNOWN].trimmed == pytest.approx(held(KNOWN, positive, step))
+
+
+def test_signs_share_transients():
+    macro = Macro()
+    search_inputs(macro, [KNOWN, -KNOWN])
+    assert len(macro.transients) == 2
+    assert macro.transients[0] == [(KNOWN, 0), (KNOWN, 15), (KNOWN, -16),
+                                   (-KNOWN, 0), (-KNOWN, 15), (-KNOWN, -16)]
+    assert macro.transients[1] == [(KNOWN, 7), (KNOWN, 8), (KNOWN, 9), (-KNOWN, -8), (-KNOWN, -7), (-KNOWN, -6)]
+
+
+def test_count_reaches_the_readings():
+    macro = Macro()
+    search_inputs(macro, [KNOWN, -KNOWN], count=32)
+    assert {count for _, _, count in macro.read} == {32}
+    assert all(len(values) == 32 for values in macro.read.values())
+
+
+def test_missing_reading():
+    with pytest.raises(SimulationError, match="unread"):
+        search_inputs(Macro(drop=(-KNOWN, 15)), [KNOWN, -KNOWN])
+
+
+# FIGURES
+
+def result(code, untrimmed, trimmed):
+    return TrimResult(code=code, offsets={0: untrimmed, code: trimmed}, untrimmed=untrimmed, trimmed=trimmed)
+
+
+def test_figures_take_the_worse_sign():
+    results = {KNOWN: result(8, 3.1e-3, -0.1e-3), -KNOWN: result(-7, -2.9e-3, -0.1e-3)}
+    figures = known_figures(results, {KNOWN: 0.2e-3, -KNOWN: -0.7e-3})
+    assert figures["code_positive"] == 8
+    assert figures["code_negative"] == -7
+    assert figures["typical_untrimmed_positive_mv"] == pytest.approx(3.1)
+    assert figures["typical_untrimmed_negative_mv"] == pytest.approx(-2.9)
+    assert figures["trimmed_positive_mv"] == pytest.approx(0.2)
+    assert figures["trimmed_negative_mv"] == pytest.approx(-0.7)
+    assert figures["trimmed_mv"] == pytest.approx(0.7)
+    assert figures["nonzero_codes"] == 2
+
+
+def test_figures_count_a_zero_code():
+    results = {KNOWN: result(0, 0.1e-3, 0.1e-3), -KNOWN: result(-7, -2.9e-3, -0.1e-3)}
+    assert known_figures(results, {KNOWN: 0.1e-3, -KNOWN: -0.1e-3})["nonzero_codes"] == 1
+
+
+# CODES CARRIED TO THE CORNER
+
+def test_codes_from_tt_applied_at_the_corner(monkeypatch, tmp_path):
+    # the slow corner's step is 1.15 times the typical one
+    def transient(self, groups, count):
+        step = STEP * (1.15 if "mos_ss" in self.header else 1.0)
+        return [[held(differential, code, step)] * count for differential, code in groups]
+
+    monkeypatch.setattr(NgspiceHolds, "_transient", transient)
+    header = (CASES / "header_ss_cold.spice").read_text()
+    figures = known_offset(header, 1.14, tmp_path, KNOWN)
+    assert (figures["code_positive"], figures["code_negative"]) == (8, -7)
+    assert figures["trimmed_positive_mv"] == pytest.approx(3.1 - 1.15 * 0.4 * 8)
+    assert figures["trimmed_negative_mv"] == pytest.approx(-2.9 + 1.15 * 0.4 * 7)
+    assert figures["trimmed_mv"] == pytest.approx(0.58)
+
+
+# DECK
+
+def pwl_value(line, time):
+    numbers = [float(word.rstrip("n")) for word in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    value = points[0][1]
+    for at, level in points:
+        if at <= time:
+            value = level
+    return value
+
+
+def test_deck_drives_each_cycle(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    groups = [(KNOWN, 0), (-KNOWN, 0), (KNOWN, 7), (-KNOWN, -6)]
+    text, total = NgspiceHolds("* header", 1.2, Path("."), "case").deck(groups, 2)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    assert total == 8
+    assert re.search(r"^xbench inps inns clks ", text, flags=re.MULTILINE)
+    for cycle in range(8):
+        differential, code = groups[cycle // 2]
+        time = cycle * offset.PERIOD_NS + 40
+        positive, negative = pwl_value(sources["vinps"], time), pwl_value(sources["vinns"], time)
+        assert positive - negative == pytest.approx(differential)
+        assert (positive + negative) / 2 == pytest.approx(0.6)
+        for pin, bit in trim_bits(code).items():
+            assert pwl_value(sources[f"v{pin.lower()}"], time) == pytest.approx(1.2 * bit)
+    falls = [int(fall) for fall in re.findall(r"fall=(\d+)", text)]
+    assert falls == list(range(1, 9))
+    assert text.count('echo "held_') == 8
+
+
+def test_zero_input_deck_ties_the_inputs(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, _ = NgspiceHolds("* header", 1.2, Path("."), "case").deck([(0.0, 0), (0.0, 15)], 1)
+    assert re.search(r"^xbench vcms vcms clks ", text, flags=re.MULTILINE)
+    assert "vinps" not in text
+
+
+# READINGS
+
+def test_readings_of_a_log():
+    values = held_values((CASES / "held_known.txt").read_text(), 6, "case")
+    assert values[0] == pytest.approx(2.93943e-3)
+    assert values[4] == pytest.approx(-8.735e-3)
+    assert len(values) == 6
+
+
+@pytest.mark.parametrize("name, missing", [("held_known_truncated.txt", 5), ("held_known_failed.txt", 3)])
+def test_missing_reading_in_a_log(name, missing):
+    with pytest.raises(SimulationError, match=f"no reading {missing}"):
+        held_values((CASES / name).read_text(), 6, "case")
+
+
+def test_more_readings_asked_than_printed():
+    with pytest.raises(SimulationError, match="no reading 6"):
+        held_values((CASES / "held_known.txt").read_text(), 7, "case")
+
+
+@pytest.mark.parametrize("argv", [["--known", "-3e-3"], ["--known", "0"], ["--known", "x"]])
+def test_bad_known_input(argv):
+    with pytest.raises(SystemExit):
+        offset.main(argv)
