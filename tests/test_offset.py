@@ -6,7 +6,8 @@ import pytest
 from welsh import offset
 from welsh.offset import (NgspiceHolds, SimulationError, held_values, known_figures, known_offset,
                           search_inputs)
-from welsh.trim import TrimResult, trim_bits
+from welsh.offset import typical_header
+from welsh.trim import TrimError, TrimResult, trim_bits
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP = 0.4e-3
@@ -89,6 +90,20 @@ def test_figures_take_the_worse_sign():
     assert figures["nonzero_codes"] == 2
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_step_sign(direction):
+    results = {5e-3: result(13, 5.1e-3, -0.1e-3), -5e-3: result(-12, -4.9e-3, -0.1e-3)}
+    untrimmed = {5e-3: 5.1e-3, -5e-3: -4.9e-3}
+    trimmed = {value: untrimmed[value] - direction * STEP * results[value].code for value in untrimmed}
+    assert known_figures(results, trimmed, untrimmed)["step_uv"] == pytest.approx(direction * 400)
+
+
+def test_no_step_without_a_code():
+    results = {KNOWN: result(0, 0.1e-3, 0.1e-3), -KNOWN: result(0, -0.1e-3, -0.1e-3)}
+    with pytest.raises(TrimError, match="step"):
+        known_figures(results, {KNOWN: 0.1e-3, -KNOWN: -0.1e-3}, {KNOWN: 0.1e-3, -KNOWN: -0.1e-3})
+
+
 def test_figures_count_a_zero_code():
     results = {KNOWN: result(0, 0.1e-3, 0.1e-3), -KNOWN: result(-7, -2.9e-3, -0.1e-3)}
     assert known_figures(results, {KNOWN: 0.1e-3, -KNOWN: -0.1e-3})["nonzero_codes"] == 1
@@ -96,19 +111,38 @@ def test_figures_count_a_zero_code():
 
 # CODES CARRIED TO THE CORNER
 
-def test_codes_from_tt_applied_at_the_corner(monkeypatch, tmp_path):
-    # the slow corner's step is 1.15 times the typical one
+@pytest.fixture
+def slow_corner(monkeypatch):
+    # the slow corner's step is 1.15 times the typical one, and its offset 0.2 mV higher
     def transient(self, groups, count):
-        step = STEP * (1.15 if "mos_ss" in self.header else 1.0)
-        return [[held(differential, code, step)] * count for differential, code in groups]
+        slow = "mos_ss" in self.header
+        step, offset = (1.15 * STEP, OFFSET + 0.2e-3) if slow else (STEP, OFFSET)
+        return [[held(differential, code, step, offset)] * count for differential, code in groups]
 
     monkeypatch.setattr(NgspiceHolds, "_transient", transient)
-    header = (CASES / "header_ss_cold.spice").read_text()
-    figures = known_offset(header, 1.14, tmp_path, KNOWN)
+    return (CASES / "header_ss_cold.spice").read_text()
+
+
+def test_codes_from_tt_applied_at_the_corner(slow_corner, tmp_path):
+    figures = known_offset(slow_corner, 1.14, tmp_path, KNOWN)
     assert (figures["code_positive"], figures["code_negative"]) == (8, -7)
-    assert figures["trimmed_positive_mv"] == pytest.approx(3.1 - 1.15 * 0.4 * 8)
-    assert figures["trimmed_negative_mv"] == pytest.approx(-2.9 + 1.15 * 0.4 * 7)
-    assert figures["trimmed_mv"] == pytest.approx(0.58)
+    assert figures["trimmed_positive_mv"] == pytest.approx(3.3 - 1.15 * 0.4 * 8)
+    assert figures["trimmed_negative_mv"] == pytest.approx(-2.7 + 1.15 * 0.4 * 7)
+    assert figures["trimmed_mv"] == pytest.approx(0.52)
+    assert "step_uv" not in figures
+
+
+def test_step_at_the_corner(slow_corner, tmp_path):
+    figures = known_offset(slow_corner, 1.14, tmp_path, KNOWN, step=True)
+    assert figures["corner_untrimmed_positive_mv"] == pytest.approx(3.3)
+    assert figures["corner_untrimmed_negative_mv"] == pytest.approx(-2.7)
+    assert figures["step_uv"] == pytest.approx(460)
+
+
+def test_step_at_tt(slow_corner, tmp_path):
+    figures = known_offset(typical_header(slow_corner), 1.2, tmp_path, KNOWN, step=True)
+    assert figures["corner_untrimmed_positive_mv"] == pytest.approx(3.1)
+    assert figures["step_uv"] == pytest.approx(400)
 
 
 # DECK
@@ -170,7 +204,9 @@ def test_more_readings_asked_than_printed():
         held_values((CASES / "held_known.txt").read_text(), 7, "case")
 
 
-@pytest.mark.parametrize("argv", [["--known", "-3e-3"], ["--known", "0"], ["--known", "x"]])
-def test_bad_known_input(argv):
+@pytest.mark.parametrize("argv", [
+    ["--known", "-3e-3"], ["--known", "0"], ["--known", "x"], ["--step"], ["--known", "3e-3", "--count", "32"],
+])
+def test_bad_arguments(argv):
     with pytest.raises(SystemExit):
         offset.main(argv)

@@ -215,19 +215,30 @@ def search_inputs(holds: NgspiceHolds, differentials: list[float], count: int = 
 
 # FIGURES
 
-def known_figures(results: dict[float, TrimResult], trimmed: dict[float, float]) -> dict[str, float]:
+def known_figures(results: dict[float, TrimResult], trimmed: dict[float, float],
+                  untrimmed: dict[float, float] | None = None) -> dict[str, float]:
     figures = {}
     for differential, result in sorted(results.items(), reverse=True):
         sign = "positive" if differential > 0 else "negative"
         figures[f"typical_untrimmed_{sign}_mv"] = 1e3 * result.untrimmed
         figures[f"code_{sign}"] = result.code
+        if untrimmed is not None:
+            figures[f"corner_untrimmed_{sign}_mv"] = 1e3 * untrimmed[differential]
         figures[f"trimmed_{sign}_mv"] = 1e3 * trimmed[differential]
     figures["trimmed_mv"] = 1e3 * max(abs(value) for value in trimmed.values())
     figures["nonzero_codes"] = sum(result.code != 0 for result in results.values())
+
+    # Step at the corner, least squares through zero
+    if untrimmed is not None:
+        squares = sum(result.code ** 2 for result in results.values())
+        if squares == 0:
+            raise TrimError("every chosen code is 0, so the step is not measured")
+        shifts = sum(result.code * (untrimmed[value] - trimmed[value]) for value, result in results.items())
+        figures["step_uv"] = 1e6 * shifts / squares
     return figures
 
 
-def known_offset(header: str, vdd: float, folder: Path, differential: float) -> dict[str, float]:
+def known_offset(header: str, vdd: float, folder: Path, differential: float, step: bool = False) -> dict[str, float]:
     # CODES AT TT
     # Both signs share each transient. Reading codes ahead does not pay here: on the merged
     # netlist the operating point costs about 3 s, as much as one held cycle, and the search's
@@ -235,15 +246,22 @@ def known_offset(header: str, vdd: float, folder: Path, differential: float) -> 
     inputs = [differential, -differential]
     typical = NgspiceHolds(typical_header(header), 1.2, folder, "typical")
     results = search_inputs(typical, inputs)
+    codes = {value: results[value].code for value in inputs}
 
     # CODES AT THE CORNER
+    # With step, code 0 is read at the corner too, so the step is measured on the corner's models.
     if typical_header(header) == header:
         trimmed = {value: results[value].trimmed for value in inputs}
+        untrimmed = {value: results[value].untrimmed for value in inputs}
     else:
         corner = NgspiceHolds(header, vdd, folder, "corner")
-        corner.measure([(value, results[value].code) for value in inputs], 1)
-        trimmed = {value: corner.read[(value, results[value].code, 1)][0] for value in inputs}
-    return known_figures(results, trimmed)
+        groups = [(value, codes[value]) for value in inputs]
+        if step:
+            groups += [(value, 0) for value in inputs if codes[value] != 0]
+        corner.measure(groups, 1)
+        trimmed = {value: corner.read[(value, codes[value], 1)][0] for value in inputs}
+        untrimmed = {value: corner.read[(value, 0, 1)][0] for value in inputs} if step else None
+    return known_figures(results, trimmed, untrimmed if step else None)
 
 
 def zero_input(header: str, vdd: float, folder: Path, count: int) -> dict[str, float]:
@@ -285,10 +303,15 @@ def zero_input(header: str, vdd: float, folder: Path, count: int) -> dict[str, f
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m welsh.offset")
     parser.add_argument("--known", type=float, help="differential input in volts, searched with both signs")
+    parser.add_argument("--step", action="store_true", help="with --known, read code 0 at the corner and print the step")
     parser.add_argument("--count", type=int, default=1, help="held cycles averaged per code")
     args = parser.parse_args(argv)
     if args.known is not None and not args.known > 0:
         parser.error("--known must be a positive voltage")
+    if args.step and args.known is None:
+        parser.error("--step needs --known")
+    if args.count != 1 and args.known is not None:
+        parser.error("--count applies to the search with zero input only")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -296,7 +319,7 @@ def main(argv: list[str]) -> int:
     if args.known is None:
         figures = zero_input(header, vdd, folder, args.count)
     else:
-        figures = known_offset(header, vdd, folder, args.known)
+        figures = known_offset(header, vdd, folder, args.known, args.step)
 
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
