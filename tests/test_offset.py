@@ -5,7 +5,7 @@ import pytest
 
 from welsh import offset
 from welsh.offset import (NgspiceHolds, SimulationError, held_values, known_figures, known_offset,
-                          search_inputs)
+                          neighbour_dnl, search_inputs)
 from welsh.offset import typical_header
 from welsh.trim import TrimError, TrimResult, trim_bits
 
@@ -19,10 +19,17 @@ def held(differential, code, step=STEP, offset=OFFSET):
     return differential + offset - step * code
 
 
+def swapped_low_bits(code):
+    word = code & 31
+    word = (word & ~3) | (word & 1) << 1 | (word >> 1) & 1
+    return word - 32 if word >= 16 else word
+
+
 class Macro:
-    def __init__(self, step=STEP, drop=None):
+    def __init__(self, step=STEP, drop=None, wiring=lambda code: code):
         self.step = step
         self.drop = drop
+        self.wiring = wiring
         self.read = {}
         self.transients = []
 
@@ -30,7 +37,8 @@ class Macro:
         self.transients.append(list(groups))
         for differential, code in groups:
             if (differential, code) != self.drop:
-                self.read[(differential, code, count)] = [held(differential, code, self.step)] * count
+                value = held(differential, self.wiring(code), self.step)
+                self.read[(differential, code, count)] = [value] * count
 
 
 # SEARCH OVER BOTH SIGNS
@@ -74,7 +82,9 @@ def test_missing_reading():
 # FIGURES
 
 def result(code, untrimmed, trimmed):
-    return TrimResult(code=code, offsets={0: untrimmed, code: trimmed}, untrimmed=untrimmed, trimmed=trimmed)
+    offsets = {other: untrimmed - STEP * other for other in (-16, 15, 0, code - 1, code + 1)}
+    offsets[code] = trimmed
+    return TrimResult(code=code, offsets=offsets, untrimmed=untrimmed, trimmed=trimmed)
 
 
 def test_figures_take_the_worse_sign():
@@ -88,6 +98,7 @@ def test_figures_take_the_worse_sign():
     assert figures["trimmed_negative_mv"] == pytest.approx(-0.7)
     assert figures["trimmed_mv"] == pytest.approx(0.7)
     assert figures["nonzero_codes"] == 2
+    assert figures["neighbour_dnl"] == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("direction", [1, -1])
@@ -102,6 +113,25 @@ def test_no_step_without_a_code():
     results = {KNOWN: result(0, 0.1e-3, 0.1e-3), -KNOWN: result(0, -0.1e-3, -0.1e-3)}
     with pytest.raises(TrimError, match="step"):
         known_figures(results, {KNOWN: 0.1e-3, -KNOWN: -0.1e-3}, {KNOWN: 0.1e-3, -KNOWN: -0.1e-3})
+
+
+@pytest.mark.parametrize("crossing", [4.2, 5.2, 6.2, 7.2, 14.6, -15.6])
+def test_swapped_low_bits_show(crossing):
+    known = STEP * crossing - OFFSET
+    straight = search_inputs(Macro(), [known, -known])
+    swapped = search_inputs(Macro(wiring=swapped_low_bits), [known, -known])
+    trimmed = {value: result.trimmed for value, result in swapped.items()}
+    assert known_figures(straight, trimmed)["neighbour_dnl"] == pytest.approx(0, abs=1e-9)
+    assert known_figures(swapped, trimmed)["neighbour_dnl"] >= 1
+
+
+def test_neighbour_dnl():
+    offsets = {-16: 16 * STEP, 15: -15 * STEP, 0: 0.0, 7: -7 * STEP, 8: -8.3 * STEP, 9: -9 * STEP}
+    assert neighbour_dnl(offsets) == pytest.approx(0.3)
+    with pytest.raises(TrimError, match="neighbouring"):
+        neighbour_dnl({-16: 16 * STEP, 15: -15 * STEP, 0: 0.0})
+    with pytest.raises(TrimError, match="does not change"):
+        neighbour_dnl({-16: 1e-3, 15: 1e-3, 0: 1e-3, 1: 1e-3})
 
 
 def test_figures_count_a_zero_code():

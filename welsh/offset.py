@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from welsh.trim import TrimError, TrimResult, search, trim_bits
+from welsh.trim import CODE_MAX, CODE_MIN, TrimError, TrimResult, search, trim_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -215,6 +215,18 @@ def search_inputs(holds: NgspiceHolds, differentials: list[float], count: int = 
 
 # FIGURES
 
+def neighbour_dnl(offsets: dict[int, float]) -> float:
+    # With TRIM0 and TRIM1 swapped, three of every four steps between neighbouring codes read 2 or
+    # -1, so the neighbours of any estimate show it.
+    mean = (offsets[CODE_MIN] - offsets[CODE_MAX]) / (CODE_MAX - CODE_MIN)
+    if mean == 0:
+        raise TrimError("offset does not change with the trim code")
+    steps = [(offsets[code] - offsets[code + 1]) / mean for code in offsets if code + 1 in offsets]
+    if not steps:
+        raise TrimError("the search read no neighbouring codes")
+    return max(abs(step - 1) for step in steps)
+
+
 def known_figures(results: dict[float, TrimResult], trimmed: dict[float, float],
                   untrimmed: dict[float, float] | None = None) -> dict[str, float]:
     figures = {}
@@ -227,6 +239,7 @@ def known_figures(results: dict[float, TrimResult], trimmed: dict[float, float],
         figures[f"trimmed_{sign}_mv"] = 1e3 * trimmed[differential]
     figures["trimmed_mv"] = 1e3 * max(abs(value) for value in trimmed.values())
     figures["nonzero_codes"] = sum(result.code != 0 for result in results.values())
+    figures["neighbour_dnl"] = max(neighbour_dnl(result.offsets) for result in results.values())
 
     # Step at the corner, least squares through zero
     if untrimmed is not None:
