@@ -6,7 +6,10 @@ specification, the locked limits and the plan. They worked concrete cases throug
 the faults they could show. A second review of the plan followed the first circuit, and a review
 of the first circuit itself (cases D1 to D5) followed that. Each case below was fixed in the plan or
 the circuit, and the last column names the run that keeps it covered. Case D4 (the offset row never
-exercises the trim) is open and stands in the list of open items.
+exercises the trim, so a disconnected trim or TRIM0 and TRIM1 swapped would pass) is covered by
+the rows offset_known_trimmed, offset_known_codes and offset_known_dnl. They put 3 mV and then
+-3 mV on the input pins, so the search at tt must choose codes near +8 and -8
+(doc/runs/offset-known-2026-12-23.md).
 
 .. list-table::
    :header-rows: 1

@@ -73,8 +73,11 @@ four corners was not made, so no schematic column is given.
 
 At tt the search chose code -1 for 5 of the 20 mismatch samples and code 0 for the rest, because
 the untrimmed offset at tt stays within about one trim step. Where it chose code 0, the
-offset after trim is the offset before trim at that corner. A case that makes the search reach
-further codes is not built yet (see signoff/pending).
+offset after trim is the offset before trim at that corner. The own rows offset_known_trimmed,
+offset_known_codes and offset_known_dnl exercise the trim further. They put 3 mV and then -3 mV on
+the input pins, which offset storage keeps as signal, so the search at tt chooses codes near +8
+and -8 on ten mismatch samples and applies them at every corner. Their figures and a case at 5 mV
+near the end of the trim range are in doc/runs/offset-known-2026-12-23.md.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench adds the noise of the charge frozen in sample to the hold-phase
@@ -99,7 +102,8 @@ corner, the second the tests:
 each device into one instance (`make extracted`, build/extracted/welsh_core.merged.spice, see
 doc/notes/ci-budget.md), then runs `signoff run` on each configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
 `signoff sim runs/powerup.toml powerup --corner tt_ramp_100us` are the runs outside CI, and
-`make doc/layout.png` redraws the layout picture in doc/ from the GDS.
+`make doc/layout.png` redraws the layout picture in doc/ from the GDS. `make trim32` runs the
+production trim program with its 32-hold average at tt (doc/runs/trim32-2026-12-23.md).
 
 ## Sign-off
 
@@ -119,5 +123,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | tests | Unit tests, their inputs (tests/cases) and planted faults (tests/faults) |
 | layout | klayout.db script that draws welsh_core, and the script of its picture |
 | signoff | Sign-off configurations of the macro (welsh) and the drawn core (welsh_core), the locked limits and the list of open items |
-| runs | Configurations of the runs outside CI (crossings, slow power-up) |
+| runs | Configurations of the runs outside CI (crossings, slow power-up, 32-hold trim) |
 | doc | Design review, design notes and records of runs outside CI |
