@@ -10,6 +10,7 @@ from welsh import model
 from welsh.blocks import LEVELS, characterise
 from welsh.ngspice import SimulationError, bench_body, figures, macro_deck, run
 from welsh.spectrum import SpectrumError, measure, read_samples
+from welsh.trim import TrimError, search
 
 RECORD = 64
 SIGNAL_BIN = 31
@@ -17,6 +18,7 @@ WARM = 4
 NOISE_RECORD = 4096
 NOISE_BIN = 1985  # 4.846 MHz, coprime with the record
 NOISE_SEED = 20261223
+KNOWN_OFFSET = 3e-3
 
 
 def transistor_record(header: str, folder: Path) -> list[float]:
@@ -68,6 +70,15 @@ def main(argv: list[str] | None = None) -> int:
     print(f"transistor_settle_error_mv = {1e3 * fit['settle_error']:.4f}")
     print(f"model_settle_error_mv = {1e3 * abs(ideal - settled):.4f}")
 
+    # TRIM PROGRAM ON THE MODEL
+    # The production search with its 32-hold average, noise on, must find the code that the
+    # noiseless model gives for a known input offset.
+    quiet = search(model.ModelHolds(binary, params_path, folder / "trim_quiet", offset=KNOWN_OFFSET), count=1)
+    noisy = search(model.ModelHolds(binary, params_path, folder / "trim_noisy", offset=KNOWN_OFFSET,
+                                    noise=True, seed=NOISE_SEED), count=32)
+    print(f"trim_code = {noisy.code}")
+    print(f"trim_code_error = {abs(noisy.code - quiet.code)}")
+
     # SAME RECORD ON BOTH
     transistors = measure(transistor_record(header, folder), SIGNAL_BIN, RECORD)
     record = model.run_sine(binary, params_path, folder, noise=False, seed=NOISE_SEED,
@@ -82,7 +93,7 @@ def main(argv: list[str] | None = None) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, SpectrumError, model.ModelError, KeyError, OSError, ValueError,
+    except (SimulationError, SpectrumError, TrimError, model.ModelError, KeyError, OSError, ValueError,
             subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
