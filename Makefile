@@ -6,7 +6,7 @@ CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 plots $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, the model, then the whole sign-off.
 test: pytest extracted model signoff
@@ -27,6 +27,10 @@ gds:
 extracted: gds
 	signoff extract signoff/welsh_core.toml welsh_core
 	python3 layout/merge_fingers.py build/extracted/welsh_core.spice build/extracted/welsh_core.merged.spice
+
+# The datasheet's plots from the last sign-off run, named under each plot by RECORD.
+plots:
+	python3 doc/plots.py build/signoff/welsh/spec --run "$(RECORD)"
 
 doc/layout.png: gds
 	$(KLAYOUT) -r layout/snapshot.py -rd gds=build/gds/welsh_core.gds -rd png=$@

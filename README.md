@@ -45,8 +45,10 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-merged.md (`bash .ci/run`
-on a clean clone of commit 56c6735, with an empty HOME). Every row was judged at the four locked
+Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-model.md (`bash .ci/run`
+on a clean clone of commit eedf3f3, with an empty HOME). The transistor figures are the same as
+in the run before it on commit 56c6735 (doc/runs/signoff-2026-12-23-merged.md). The datasheet,
+doc/datasheet.md, gives each figure at every corner. Every row was judged at the four locked
 corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from the
 drawn layout (capacitance only, each device's parallel fingers merged into one instance) and the
 clock generator and bias as schematic, with a 20-sample mismatch run for the offset. signoff's
@@ -70,7 +72,8 @@ column is given.
 | Output common mode at full scale (own rows) | at most 10 mV | 4.2 mV in sample, 7.7 mV in hold | ss_hot |
 | Input-pair tail voltage in sample (own row) | at least 0.1 V | 0.147 V | ss_cold |
 | Hold phase margin of the extracted core alone | at least 55 degrees | met (signoff/welsh_core.toml) | |
-| Model agreement | at most 2 dB | not built | |
+| Model SFDR against the transistors' | at most 2 dB | 0.9 to 8.2 dB, not met | ff_cold |
+| Model SNDR with noise, 4096 samples (stretch) | at least 59 dB | 63.0 dB | ss_hot |
 
 At tt the search chose code -1 for 5 of the 20 mismatch samples and code 0 for the rest, because
 the untrimmed offset at tt stays within about one trim step. Where it chose code 0, the
@@ -105,7 +108,7 @@ doc/notes/ci-budget.md), builds the real-number model of the macro with Verilato
 build/model/welsh_sha_tb, described in the design note "Real-number model"), then runs
 `signoff run` on each configuration in `signoff/`. `make bench-NAME CORNER=ss_hot` runs one bench at one corner. `make crossings` and
 `signoff sim runs/powerup.toml powerup --corner tt_ramp_100us` are the runs outside CI, and
-`make doc/layout.png` redraws the layout picture in doc/ from the GDS. `make trim32` runs the
+`make doc/layout.png` redraws the layout picture in doc/ from the GDS. `make plots RECORD=...` redraws the datasheet's plots from the last sign-off run (it needs matplotlib). `make trim32` runs the
 production trim program with its 32-hold average at tt (doc/runs/trim32-2026-12-23.md).
 
 ## Sign-off
@@ -128,4 +131,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | layout | klayout.db script that draws welsh_core, and the script of its picture |
 | signoff | Sign-off configurations of the macro (welsh) and the drawn core (welsh_core), the locked limits and the list of open items |
 | runs | Configurations of the runs outside CI (crossings, slow power-up, 32-hold trim) |
-| doc | Design review, design notes and records of runs outside CI |
+| doc | Datasheet and its plots, design review, design notes and records of runs |

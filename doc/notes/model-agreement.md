@@ -1,0 +1,60 @@
+# Model SFDR against the transistors
+
+## Symptom
+
+The model bench (welsh/model_bench.py) gives the model its parameters from block simulations at
+the corner, then runs the 64-sample record at bin 31 on the model and on the transistors. Its
+first cut does not bring the two SFDR figures within the 2 dB of the agreement row at every
+corner. The transistors read 81.9 dB at tt and 67.7 dB at ss_cold on the merged extraction.
+
+## What the record shows
+
+We ran the SFDR deck at ss_cold with the summing nodes and the C2 plates read at each falling
+edge of p1e (scratch deck around benches/sfdr.sp on the extracted core, 2026-12-23).
+
+- The voltage across C2 at the sampling instant already carries the record's spurs (HD5 -68.8 dB
+  and HD7 -72.1 dB against -67.7 and -71.7 dB in the held output), so the error is made in
+  sample, not in hold.
+- The plate lags the input by 0.46 to 0.56 ns, more where the input moves away from mid-scale
+  than where it moves back. A lag that depends on the level alone cannot give this.
+- A fit of the held record to a static curve of fifth order and a lag of fourth order in level
+  leaves 15 uV rms at tt and 103 uV rms at ss_cold unexplained.
+
+At tt the DC holds of the characterisation, each after a zero input, bend by about 90 uV from
+a line over the swing, where the record's own static part bends by 20 to 30 uV. The 17-step
+staircase of the transfer bench, which rises 31 mV a cycle, bends less again. The held value at
+tt therefore depends on how the input reached its level, at a size close to the record's spurs
+(40 uV for 82 dB).
+
+## Attempts
+
+Each was run at tt (and ss_cold where named) on the merged extraction, by hand or through
+`signoff sim signoff/welsh.toml model`, and compared with the transistors' record at the same
+corner.
+
+1. Ramps of 10 V/us through each of nine levels, and the op-amp gain curve from the summing-node
+   voltage in hold. The summing node moved by a few microvolts, below the simulator's tolerance,
+   and the fitted gain changed sign over the swing, so no parameter set came out.
+2. Ramps at the slope the full-scale sine has at each level, a static curve from the mean of the
+   two slope signs and a lag from their difference: 77.1 dB against 81.9 dB at tt.
+3. Each level held after its own negative, as the sine near Nyquist does: 75.9 dB at tt. The
+   previous hold moved the static values by at most 21 uV.
+4. DC holds after a zero input, ramp pairs, and a zero hold after each level: the previous hold
+   moved a zero hold by at most 5 uV at tt and 14 uV at ss_cold. The static curve and lag
+   predicted 75.4 dB at tt and 68.5 dB at ss_cold.
+5. The model bench with the op-amp gain curve from the hold loop deck's DC loop gain at five
+   held levels, and the switch charge to second order: 80.8 dB at tt (1.2 dB from the
+   transistors) and 72.9 dB at ss_cold (5.2 dB).
+6. The same runs refitted with the switch charge to fifth order, which fits the static curve to
+   1 uV rms at tt and 6 uV rms at ss_cold: 75.4 dB at tt (6.5 dB) and 68.4 dB at ss_cold
+   (0.7 dB).
+7. A term even in the slope and odd in level, from the mean of the two ramps less the DC hold:
+   75.9 dB at tt and 69.7 dB at ss_cold.
+
+## State
+
+The bench keeps attempt 6, the most complete parameter set. In the sign-off run of commit
+eedf3f3 (doc/runs/signoff-2026-12-23-model.md) it read 7.3, 5.5, 0.9 and 8.2 dB at tt, ss_hot,
+ss_cold and ff_cold, and the row stays in signoff/pending. The next step is a characterisation in
+which the input reaches each level as the sine does, moving, and a sample-phase term for the
+error that the summing node and the C2 plate carry at the sampling instant.
