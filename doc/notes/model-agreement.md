@@ -51,6 +51,13 @@ corner.
 7. A term even in the slope and odd in level, from the mean of the two ramps less the DC hold:
    75.9 dB at tt and 69.7 dB at ss_cold.
 
+8. At ss_cold, each level held after its negative against after zero, with DC inputs and with
+   ramps (scratch deck around the characterisation, 2026-12-23). With DC inputs the previous
+   hold moved the held value by at most 20 uV. A ramp through the same level moved by 26 to
+   90 uV between a previous cycle that ramped down from the opposite level and one held at the
+   level itself, so what the input did before the ramp enters the held value at the size of the
+   record's spurs, and a characterisation of single cycles leaves it out.
+
 ## State
 
 The bench keeps attempt 6, the most complete parameter set. In the sign-off run of commit
