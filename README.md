@@ -46,7 +46,7 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 ## Results
 
 Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-model.md (`bash .ci/run`
-on a clean clone of commit eedf3f3, with an empty HOME). The transistor figures are the same as
+on clean clones of commits eedf3f3 and 7b2ddc0, with an empty HOME). The transistor figures are the same as
 in the run before it on commit 56c6735 (doc/runs/signoff-2026-12-23-merged.md). The datasheet,
 doc/datasheet.md, gives each figure at every corner. Every row was judged at the four locked
 corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from the
@@ -112,6 +112,10 @@ build/model/welsh_sha_tb, described in the design note "Real-number model"), the
 production trim program with its 32-hold average at tt (doc/runs/trim32-2026-12-23.md).
 
 ## Sign-off
+
+The whole CI run (`.ci/run`, which calls `make test`) took 21 minutes on 8 cores and 148
+CPU-minutes on commit 7b2ddc0 (doc/runs/signoff-2026-12-23-model.md), against a budget of about
+150 CPU-minutes.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, which judges the
 benches against the locked rows of the specification, and KLayout with the PDK's PCells for the

@@ -49,3 +49,18 @@ offset 2,188 s, model 1,942 s, sfdr 1,028 s, offset_known 434 s (tt only), power
 The clock rows (p1e lead 0.43 to 0.75 ns, non-overlaps 0.59 to 1.09 ns, P2E lead 0.43 to 0.76 ns,
 hold time 48.9 ns or more, edges 0.15 ns or less) and the known-offset rows at tt (0.193 mV after
 trim, codes 8 and -8 or -9, step error 0.17 of a mean step) were met as well.
+
+## Run of commit 7b2ddc0
+
+The same command on a clean clone of commit 7b2ddc0, which runs the known-offset rows at every
+corner and adds the own row model_trim, took 20 min 43 s of wall time and 8,813 s of user and
+49 s of system time (148 CPU-minutes), within the budget of 150 but with little to spare. A
+characterisation run of the model work used one core beside it for about 5 minutes. pytest
+reported 151 passed, `signoff run signoff/welsh.toml` ended SIGNOFF OPEN with only
+model_agreement failing, and signoff/welsh_core.toml ended SIGNOFF PASS.
+
+Every row of the table above read the same. The known-offset rows held at the four corners over
+ten samples each: 0.726 mV worst after trim (ss_hot, sample 2), two codes away from zero on every
+sample, and a step error of 0.17 of a mean step at most at tt. The trim program on the model with
+noise on found the noiseless model's code for 3 mV at every corner (model_trim 0). offset_known
+took 1,819 s of summed run time over its 40 runs.
