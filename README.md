@@ -113,9 +113,9 @@ production trim program with its 32-hold average at tt (doc/runs/trim32-2026-12-
 
 ## Sign-off
 
-The whole CI run (`.ci/run`, which calls `make test`) took 21 minutes on 8 cores and 148
-CPU-minutes on commit 7b2ddc0 (doc/runs/signoff-2026-12-23-model.md), against a budget of about
-150 CPU-minutes.
+The whole CI run (`.ci/run`, which calls `make test`) took 19 minutes on 8 cores and 139
+CPU-minutes on an idle machine on commit 7b1a2ff (doc/runs/signoff-2026-12-23-model.md), against
+a budget of about 150 CPU-minutes.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, which judges the
 benches against the locked rows of the specification, and KLayout with the PDK's PCells for the

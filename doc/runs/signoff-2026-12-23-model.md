@@ -64,3 +64,11 @@ ten samples each: 0.726 mV worst after trim (ss_hot, sample 2), two codes away f
 sample, and a step error of 0.17 of a mean step at most at tt. The trim program on the model with
 noise on found the noiseless model's code for 3 mV at every corner (model_trim 0). offset_known
 took 1,819 s of summed run time over its 40 runs.
+
+## Run of commit 7b1a2ff
+
+The same command on a clean clone of commit 7b1a2ff, which changes only documents and the open
+items against 7b2ddc0, ran on an idle machine. It took 18 min 54 s of wall time and 8,288 s of
+user and 46 s of system time (139 CPU-minutes). It ended as the run before: SIGNOFF OPEN for
+signoff/welsh.toml with only model_agreement failing, and SIGNOFF PASS for
+signoff/welsh_core.toml.
