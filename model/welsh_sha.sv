@@ -17,7 +17,7 @@ module welsh_sha
   timeprecision 1ps;
 
   localparam real VCM = 0.6;
-  localparam real P2E_LEAD = 1.0;  // ns
+  localparam real P2E_ADVANCE = 1.0;  // ns
   localparam real PI = 3.141592653589793;
   localparam int FIXED_POINT_STEPS = 6;
 
@@ -132,13 +132,13 @@ module welsh_sha
   always @(posedge clk) rise_time = $realtime;
 
   // The model cannot see the next rising clock edge, so P2E falls at the length of the sample
-  // phase before it, less the lead. This holds for the 50% duty cycle of the clock.
+  // phase before it, less the advance. This holds for the 50% duty cycle of the clock.
   always @(negedge clk) begin
     real d;
     real held;
     real wait_time;
-    wait_time = $realtime - rise_time - P2E_LEAD;
-    if (wait_time <= 0.0) $fatal(1, "welsh_sha: sample phase of %g ns is too short", wait_time + P2E_LEAD);
+    wait_time = $realtime - rise_time - P2E_ADVANCE;
+    if (wait_time <= 0.0) $fatal(1, "welsh_sha: sample phase of %g ns is too short", wait_time + P2E_ADVANCE);
 
     d = tracked(inp, inp_slope) - tracked(inn, inn_slope);
     held = redistributed(d) + injected(d) / c1;

@@ -87,7 +87,7 @@ The noise figure is an estimate: ngspice has no periodic noise analysis and its 
 silent in transient, so the bench adds the noise of the charge frozen in sample to the hold-phase
 output noise, both from .noise with static phases. The summing-node capacitance that the frozen
 charge needs is measured on the extracted netlist. The clock generator rows (non-overlap, early
-phase, P2E lead, hold time, edges) and the CMFB sensing row pass at every corner as well.
+phase, P2E advance, hold time, edges) and the CMFB sensing row pass at every corner as well.
 
 The drawn core is 454 x 466 um. signoff/welsh_core.toml passes the kit's DRC, LVS and its
 one row (the hold-phase loop margin of the extracted core), and its planted layout fault is

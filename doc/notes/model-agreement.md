@@ -58,6 +58,16 @@ corner.
    level itself, so what the input did before the ramp enters the held value at the size of the
    record's spurs, and a characterisation of single cycles leaves it out.
 
+## Settling in the model
+
+The bench also prints the settling error of a full-scale hold on both. In the sign-off run of
+commit eedf3f3 the model read 1.21 mV at ff_cold against 0.135 mV for the transistors, and 0.149
+against 0.245 mV at ss_hot. The slew rate is taken as the largest change between reads 1 ns
+apart, which includes the first nanosecond's step, and at ff_cold the fitted tail of the hold
+gave a closed-loop time constant of 8 ns where the settle bench shows a faster hold. The held
+reads of 1 ns spacing are too coarse for both, so the model's settling is not yet a figure to
+design with. It moves the gain by about 0.1% and the SFDR little.
+
 ## State
 
 The bench keeps attempt 6, the most complete parameter set. In the sign-off run of commit

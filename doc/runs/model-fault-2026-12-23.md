@@ -6,7 +6,9 @@ signoff/welsh.toml, caught by the staircase gain row. Here the same patch was ap
 detached worktree of commit eedf3f3 (`git apply`), the core was drawn and extracted there with
 `make extracted`, and the model bench was run at tt:
 
-    signoff sim signoff/welsh.toml model --corner tt --out /work/runs/fault_model
+    signoff sim signoff/welsh.toml model --corner tt --out OUT
+
+OUT was a scratch folder outside the repository.
 
 It took about 10 minutes on one core. The column without the fault is the model bench of the
 sign-off run in doc/runs/signoff-2026-12-23-model.md, at tt.

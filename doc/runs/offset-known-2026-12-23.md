@@ -7,8 +7,10 @@ figure is from the extracted core with merged fingers and the clock generator an
 schematic. The runs were made one corner at a time on two cores, and each CPU time below is the
 user and system time of its `signoff sim` process:
 
-    signoff sim signoff/welsh.toml offset_known --corner CORNER -j 2 --out /work/runs-trim/known10_CORNER
-    signoff sim signoff/welsh.toml offset_end --corner CORNER --samples 0 -j 2 --out /work/runs-trim/step_CORNER
+    signoff sim signoff/welsh.toml offset_known --corner CORNER -j 2 --out OUT
+    signoff sim signoff/welsh.toml offset_end --corner CORNER --samples 0 -j 2 --out OUT
+
+OUT was a scratch folder outside the repository.
 
 offset_known ran on the code of commit be17a45 at every corner and again at tt on commit dc197ff,
 which adds the figure neighbour_dnl and leaves the others alike. offset_end ran on commit 3089220.

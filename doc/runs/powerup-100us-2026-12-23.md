@@ -57,7 +57,9 @@ The run was made again on commit 31a9d5d, whose cells are those of the sign-off 
 doc/runs/signoff-2026-12-23-margin.md, on Magic's extraction of the core before its fingers
 were merged, with
 
-    signoff sim runs/powerup.toml powerup --corner tt_ramp_100us --out /work/runs/powerup100
+    signoff sim runs/powerup.toml powerup --corner tt_ramp_100us --out OUT
+
+OUT was a scratch folder outside the repository.
 
 It took 58 CPU-minutes (59 min 48 s of wall time).
 

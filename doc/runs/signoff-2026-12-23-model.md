@@ -46,7 +46,7 @@ offset 2,188 s, model 1,942 s, sfdr 1,028 s, offset_known 434 s (tt only), power
 | Transistor and model SFDR (dB) | 81.93, 74.67 | 74.77, 69.28 | 67.69, 68.58 | 80.86, 89.10 | |
 | Model SNDR with noise, 4096 samples (dB) | | 63.03 | | | at least 59 (stretch) |
 
-The clock rows (p1e lead 0.43 to 0.75 ns, non-overlaps 0.59 to 1.09 ns, P2E lead 0.43 to 0.76 ns,
+The clock rows (p1e advance 0.43 to 0.75 ns, non-overlaps 0.59 to 1.09 ns, P2E advance 0.43 to 0.76 ns,
 hold time 48.9 ns or more, edges 0.15 ns or less) and the known-offset rows at tt (0.193 mV after
 trim, codes 8 and -8 or -9, step error 0.17 of a mean step) were met as well.
 
