@@ -33,7 +33,10 @@ XC2 ZN OUTN cap_cmim w=75u l=75u $ matches XC1
 * in hold spreads out to several GHz.
 * XC3 also sets the output pole. With 2 pF the hold loop sat at 92 degrees and settled slowly
 * at ss_hot, while 5 pF overshoots on full-scale steps at ss_cold and costs 1.4 dB of SFDR.
-XC3 OUTP OUTN cap_cmim w=51.56u l=51.56u $ 4.0 pF, 8 pF per side for the differential noise
+* XC3 and XC4 are two halves in opposite directions, so each output carries one top and one
+* bottom plate and the same plate parasitic.
+XC3 OUTP OUTN cap_cmim w=36.45u l=36.45u $ 2.0 pF, half of the 4.0 pF across the outputs
+XC4 OUTN OUTP cap_cmim w=36.45u l=36.45u $ the other half, plates swapped
 
 * CASCODE BIASES
 * The input cascode gate rides on the tail node, so the pair keeps its drain
