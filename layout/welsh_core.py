@@ -351,7 +351,7 @@ class Resistor:
         self.length = grid(um(self.device["params"]["l"]) / segments, 0.005)
         if abs(self.length * segments - um(self.device["params"]["l"])) > 1e-6:
             fail(f"{path}: {segments} segments are off the 5 nm grid")
-        self.pitch = self.w + 1.6
+        self.pitch = self.w + 0.9
         self.width = segments * self.pitch + 1.4
         self.bottom, self.top = -0.8, self.length + 0.8
 
