@@ -24,8 +24,11 @@ gds:
 
 # Magic's extraction of the drawn core, written by signoff, with the parallel fingers of each
 # device merged into one instance; every bench of signoff/welsh.toml simulates this netlist.
+# It is extracted under signoff/welsh.toml, capacitance only, because signoff/welsh_core.toml
+# asks for resistance. An empty merged= makes signoff extract the layout rather than read the
+# merged netlist that this target is about to write.
 extracted: gds
-	signoff extract signoff/welsh_core.toml welsh_core
+	signoff extract signoff/welsh.toml welsh_core -D merged=
 	python3 layout/merge_fingers.py build/extracted/welsh_core.spice build/extracted/welsh_core.merged.spice
 
 # The datasheet's plots from the last sign-off run, named under each plot by RECORD.
