@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/welsh.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sfdr settle noise offset offset_known offset_end trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb
+BENCHES := sfdr settle noise offset offset_known offset_end trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb wiring
 CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise sfdr
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
