@@ -22,12 +22,14 @@ model:
 gds:
 	$(KLAYOUT) -r layout/welsh_core.py -rd out=build/gds/welsh_core.gds
 
-# Magic's extraction of the drawn core, written by signoff, with the parallel fingers of each
-# device merged into one instance; every bench of signoff/welsh.toml simulates this netlist.
-# It is extracted under signoff/welsh.toml, capacitance only, because signoff/welsh_core.toml
-# asks for resistance. An empty merged= makes signoff extract the layout rather than read the
-# merged netlist that this target is about to write.
+# Magic's extractions of the drawn core, written by signoff. The merged one, capacitance only
+# with the parallel fingers of each device merged into one instance, is what every bench of
+# signoff/welsh.toml simulates. An empty merged= makes signoff extract the layout rather than
+# read the merged netlist that this target is about to write. The resistance extraction serves
+# only the supply-drop bench of signoff/welsh_core.toml (doc/notes/resistance-extraction.md).
 extracted: gds
+	signoff extract layout/extract_rc.toml welsh_core
+	mv build/extracted/welsh_core.spice build/extracted/welsh_core.rc.spice
 	signoff extract signoff/welsh.toml welsh_core -D merged=
 	python3 layout/merge_fingers.py build/extracted/welsh_core.spice build/extracted/welsh_core.merged.spice
 

@@ -48,24 +48,46 @@ echo "output_cm_v = $&cm"
 echo "sum_cm_v = $&sumcm"
 
 * LOOP GAIN
-ac dec 40 1k 10G
+* A sweep of ten points a decade gives the DC gain and finds the crossover, a fine one around
+* it reads the margin.
+ac dec 10 1k 10G
 let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 alter vprp acmag = 0
 alter vprn acmag = 0
 alter iprp acmag = 0.5
 alter iprn acmag = 0.5
-ac dec 40 1k 10G
+ac dec 10 1k 10G
 let iload = -(i(vprp) - i(vprn))
 let ti = -(iload - 1) / iload
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loopdb = db(loop)
-let loopph = 180 / pi * cph(loop)
 meas ac dc_gain_db find loopdb at=1k
+meas ac coarse when loopdb=0 fall=1
+echo "gain_db = $&dc_gain_db"
+let low = 0.8 * coarse
+let high = 1.25 * coarse
+set low = "$&low"
+set high = "$&high"
+alter vprp acmag = 0.5
+alter vprn acmag = -0.5
+alter iprp acmag = 0
+alter iprn acmag = 0
+ac lin 46 $low $high
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+alter vprp acmag = 0
+alter vprn acmag = 0
+alter iprp acmag = 0.5
+alter iprn acmag = 0.5
+ac lin 46 $low $high
+let iload = -(i(vprp) - i(vprn))
+let ti = -(iload - 1) / iload
+let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let loopdb = db(loop)
+let loopph = 180 / pi * cph(loop)
 meas ac crossover when loopdb=0 fall=1
 meas ac phase find loopph at=$&crossover
 let pm = 180 + phase
 let ugf_mhz = crossover / 1e6
-echo "gain_db = $&dc_gain_db"
 echo "crossover_mhz = $&ugf_mhz"
 if op1.good
   echo "pm_deg = $&pm"

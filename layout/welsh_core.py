@@ -288,7 +288,7 @@ class Mos:
         # outer strips down to a bus, inner strips to a Metal2 bar
         outer, inner = strips[0::2], strips[1::2]
         for x in outer:
-            frame.box("M1", x - 0.08, -0.45, x + 0.08, 0.0, nets["A"])
+            frame.box("M1", x - 0.08, -0.45, x + 0.08, min(0.3, finger / 2), nets["A"])
         frame.box("M1", TAP - 0.58, -0.60, outer[-1] + 0.08, -0.30, nets["A"])
         middle = grid(finger / 2)
         low, high = (middle - 0.15, middle + 0.15) if finger >= 0.6 else (-0.12, finger + 0.05)
@@ -306,6 +306,16 @@ class Mos:
         frame.box("M2", first - max(reach, 0.2), middle - 0.10, max(last + max(reach, 0.2), end), middle + 0.10,
                   nets["B"])
 
+        # A supply source is strapped at the top of its strips as well, so the current of each
+        # strip has a second way into the source bus.
+        strapped = nets["A"] in SUPPLIES and not self.dummy and len(outer) > 1 and finger >= 2.0
+        if strapped:
+            top = grid(finger - 0.35)
+            for x in outer:
+                frame.box("M1", x - 0.105, top - 0.15, x + 0.105, top + 0.15, nets["A"])
+                frame.via("M1", x, top, nets["A"])
+            frame.box("M2", outer[0] - 0.2, top - 0.10, outer[-1] + 0.2, top + 0.10, nets["A"])
+
         # taps
         tap = pcell("ntap1" if self.pmos else "ptap1", w="1u", l="1u")
         frame.place(tap, 0, -0.5)
@@ -319,9 +329,13 @@ class Mos:
                                   optional=taps))
         # A supply source leaves from every outer strip, so its current spreads over many vias.
         if nets["A"] in SUPPLIES and not self.dummy:
-            group = id(self)
-            pins += [frame.pin(nets["A"], "M1", x, -0.45, self.directions.get("dirA", "down"), optional=group)
-                     for x in outer]
+            # Every source strip gets its own stack, and a strapped one also rises from the top
+            # strap into the other channel, where the router may leave some of those out.
+            direction = self.directions.get("dirA", "down")
+            pins += [frame.pin(nets["A"], "M1", x, -0.45, direction) for x in outer]
+            if strapped:
+                pins += [frame.pin(nets["A"], "M2", x, top, "up" if direction == "down" else "down",
+                                   optional=id(self) + 2) for x in outer]
         elif not shorted:
             pins.append(frame.pin(nets["A"], "M1", outer[0], -0.45, self.directions.get("dirA", "down"),
                                   (TAP - 0.45, outer[-1])))
@@ -879,7 +893,7 @@ for item in DROPS:
 ORDERS = [set() for _ in range(len(ROWS) + 1)]   # (lower net, upper net) rails a channel must keep
 
 
-def clash(one, other, orders=None):
+def clash(one, other, orders=None, sides=("VSS", "VDD")):
     apart = abs(one[2] - other[2])
     if one[3] == "drop" and other[3] == "drop" and one[0] != other[0]:
         # Metal4 islands and their jogs from the plate above
@@ -892,14 +906,22 @@ def clash(one, other, orders=None):
         return apart < 0.47 - 1e-6
     if apart >= 0.47 - 1e-6:
         return False
-    return orders is None or stacked(one, other) not in orders
+    return orders is None or stacked(one, other, sides) not in orders
 
 
-def stacked(one, other):
+def supply_sides(pins, index):
+    """Which supply rail runs at the foot of a channel: each along the side its pins come from,
+    so their stubs stay short."""
+    pull = sum((1 if pin[4][0] == index - 1 else -1) * (1 if pin[0] == "VSS" else -1)
+               for pin in pins if pin[3] == "row" and pin[0] in SUPPLIES)
+    return ("VSS", "VDD") if pull >= 0 else ("VDD", "VSS")
+
+
+def stacked(one, other, sides=("VSS", "VDD")):
     """The rail order under which two stubs on one x pass each other, or None. A stub from
     below passes one from above, or a drop, when its rail runs lower."""
     low, high = sorted((one, other), key=lambda pin: {"below": 0, "both": 1, "above": 2}[pin[7]])
-    if low[7] != "below" or high[7] == "below" or low[0] == "VDD" or high[0] == "VSS":
+    if low[7] != "below" or high[7] == "below" or low[0] == sides[1] or high[0] == sides[0]:
         return None
     return (low[0], high[0])
 
@@ -957,10 +979,11 @@ def resolve(pins, channel):
     only movable pins are in the way, which are moved in turn. Returns whether any moved."""
     orders = ORDERS[channel]
     neighbours = row_neighbours(channel)
+    sides = SIDES[channel]
     changed = False
 
     def clashes(pin, other):
-        return crossing(pin, other) if other in neighbours else clash(pin, other, orders)
+        return crossing(pin, other) if other in neighbours else clash(pin, other, orders, sides)
 
     for _ in range(20 * len(pins)):
         pair = next(((one, other) for position, one in enumerate(pins) for other in pins[position + 1:] + neighbours
@@ -968,15 +991,28 @@ def resolve(pins, channel):
         if pair is None:
             return changed
         changed = True
-        spare = next((pin for pin in pair if pin in pins and pin[8] is not None
-                      and sum(other[8] == pin[8] for other in pins) > 1), None)
-        if spare:
-            pins.remove(spare)
-            continue
-        order = None if pair[1] in neighbours else stacked(*pair)
+        order = None if pair[1] in neighbours else stacked(*pair, sides)
         if order and acyclic(orders, order):
             # The stubs pass if the lower pin's rail runs below the upper pin's.
             orders.add(order)
+            continue
+        spare = next((pin for pin in pair if pin in pins and pin[8] is not None
+                      and sum(other[8] == pin[8] for other in pins) > 1), None)
+        if spare:
+            # a spare supply pin goes only where the other pin cannot step aside
+            other = pair[1] if spare is pair[0] else pair[0]
+            start = other[2]
+            if other in pins and movable(other):
+                for x in positions(other):
+                    other[2] = x
+                    if not any(clashes(other, third) for third in pins + neighbours if third is not other):
+                        break
+                else:
+                    other[2] = start
+            if other[2] == start:
+                pins.remove(spare)
+            elif other[3] == "drop":
+                other[4].x = other[2]
             continue
         order = None
         candidates = sorted((pin for pin in pair if movable(pin) and pin in pins), key=lambda pin: pin[5] - pin[6])
@@ -1008,6 +1044,7 @@ def resolve(pins, channel):
     fail(f"channel {channel}: pins do not settle, last {pair[0][0]} at {pair[0][2]:.2f} and {pair[1][0]} at {pair[1][2]:.2f}")
 
 
+SIDES = [supply_sides(pins, index) for index, pins in enumerate(CHANNEL_PINS)]
 for _ in range(6):
     if not any([resolve(pins, index) for index, pins in enumerate(CHANNEL_PINS)]):
         break
@@ -1163,6 +1200,7 @@ class Channel:
                 low, high = self.spans[net]
                 self.spans[net] = (min([low] + TRUNK_X[net]), max([high] + TRUNK_X[net]))
         self.has_lane = any(kind == "drop" for _, _, _, kind, _ in pins)
+        self.low, self.high = SIDES[index]
         orders = {(low, high) for low, high in ORDERS[index] if low not in SUPPLIES and high not in SUPPLIES}
         waiting = [net for net in sorted(self.spans, key=self.order) if net not in SUPPLIES]
         self.tracks = []
@@ -1204,8 +1242,8 @@ class Channel:
             self.bar_low_y = y
             y += BAR + MARGIN
         self.rail_y = {}
-        if "VSS" in self.spans:
-            self.rail_y["VSS"] = grid(y + SUPPLY / 2, 0.01)
+        if self.low in self.spans:
+            self.rail_y[self.low] = grid(y + SUPPLY / 2, 0.01)
             y += SUPPLY + TRACK_GAP
         for track in self.tracks:
             for net in track:
@@ -1215,8 +1253,8 @@ class Channel:
         if self.has_lane:
             self.lane = grid(y + LANE / 2, 0.01)
             y += LANE + TRACK_GAP
-        if "VDD" in self.spans:
-            self.rail_y["VDD"] = grid(y + SUPPLY / 2, 0.01)
+        if self.high in self.spans:
+            self.rail_y[self.high] = grid(y + SUPPLY / 2, 0.01)
             y += SUPPLY + TRACK_GAP
         self.bar_high = next((guard for guard in GUARDS if guard.first == self.index), None)
         if self.bar_high:
@@ -1226,9 +1264,9 @@ class Channel:
             y += BAR + (1.2 if self.bar_high.kind == "ntap1" else 0.0)
         y += MARGIN
         self.top = y
-        # Metal4 changes from VSS to VDD here
-        low = self.rail_y["VSS"] + SUPPLY / 2 if "VSS" in self.rail_y else self.bottom
-        high = self.rail_y["VDD"] - SUPPLY / 2 if "VDD" in self.rail_y else self.top
+        # Metal4 changes from the lower supply to the upper one here
+        low = self.rail_y[self.low] + SUPPLY / 2 if self.low in self.rail_y else self.bottom
+        high = self.rail_y[self.high] - SUPPLY / 2 if self.high in self.rail_y else self.top
         self.split = grid((low + high) / 2, 0.01)
         return y
 
@@ -1373,10 +1411,10 @@ if os.environ.get("WELSH_LAYOUT_PLAN"):
 
 
 # SUPPLY
-# The Metal4 above the rows is a shield of VSS and VDD strips: VSS from the middle of each row
-# to the middle of the channel above it, where the VSS rails run, VDD from there to the middle
-# of the next row, over the VDD rails. The strips end on a ring of Metal5 and TopMetal1, VDD
-# inside and VSS outside, whose ports sit at the middle of its lower side.
+# The Metal4 above the rows is a shield of VSS and VDD strips, changing between the two supply
+# rails of each channel and, where needed, in the middle of a row, so each rail lies under a
+# strip of its own net. The strips end on a ring of Metal5 and TopMetal1, VDD inside and VSS
+# outside, whose ports sit at the middle of its lower side.
 RING_WIDTH, RING_GAP, RING_MARGIN, STRIP_GAP = 3.5, 1.7, 1.5, 0.6
 content = TOP.dbbox()
 INNER = grid(max(abs(content.left), abs(content.right)) + RING_MARGIN, 0.01)
@@ -1410,12 +1448,17 @@ for net in SUPPLIES:
     ring(net)
 
 # Metal4 strips between ring sides
-bounds = [(BOTTOM, "VSS")]
+bounds = [(BOTTOM, CHANNELS[0].low)]
 for index, channel in enumerate(CHANNELS):
-    bounds.append((channel.split, "VDD"))
+    bounds.append((channel.split, channel.high))
     if index < len(ROWS):
-        bounds.append((grid(ROW_Y[index] + (ROWS[index].bottom + ROWS[index].top) / 2, 0.01), "VSS"))
+        bounds.append((grid(ROW_Y[index] + (ROWS[index].bottom + ROWS[index].top) / 2, 0.01), CHANNELS[index + 1].low))
 bounds.append((TOP_EDGE, None))
+# Metal4 wider than 30 um needs slits, so a tall strip is cut in two.
+for (low, net), (high, _) in list(zip(bounds, bounds[1:])):
+    if high - low > 28.0:
+        bounds.append((grid((low + high) / 2, 0.01), net))
+bounds.sort(key=lambda bound: bound[0])
 STRIPS = []
 for (low, net), (high, _) in zip(bounds, bounds[1:]):
     reach = RING[net] + RING_WIDTH / 2
@@ -1446,7 +1489,7 @@ for channel in CHANNELS:
             continue
         low, high = channel.spans[net]
         y = channel.rail_y[net]
-        if (net == "VSS") != (y < channel.split):
+        if (net == channel.low) != (y < channel.split):
             fail(f"channel {channel.index}: the {net} rail is under the other supply's strip")
         crossings = [x for x, name in M3_VERTICAL.get(channel.index, []) if name != net]
         # every stub of the supply rises to the strip where it meets its rail, as the rail vias
@@ -1457,9 +1500,10 @@ for channel in CHANNELS:
                 landings.append(x)
                 via("M3", x, y, net)
                 box("M3", x - 0.13, y - 0.28, x + 0.13, y + 0.28, net)
+        stubs = RAIL_VIAS.get((net, y), [])
         x, count = low - 0.6, len(landings)
         while x <= high + 0.6:
-            if all(abs(x - other) > 1.1 for other in crossings) and all(abs(x - other) > 0.9 for other in landings):
+            if all(abs(x - other) > 1.1 for other in crossings) and all(abs(x - other) > 0.9 for other in stubs):
                 via("M2", x, y, net, columns=2)
                 box("M3", x - 0.5, y - 0.3, x + 0.5, y + 0.3, net)
                 via("M3", x, y, net, columns=2)

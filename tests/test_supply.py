@@ -4,7 +4,7 @@ import pytest
 
 from welsh.netlist import NetlistError, subcircuit
 from welsh.ngspice import SimulationError
-from welsh.supply import balanced, deck, drops, pieces, readings
+from welsh.supply import balanced, deck, drops, pieces, readings, same_layout
 
 CASES = Path(__file__).parent / "cases"
 
@@ -76,3 +76,15 @@ def test_deck_probes_every_piece_in_hold():
     assert "let piece0 = v(xcore.vdd__a)" in text
     assert "let piece1 = v(xcore.vss__b)" in text
     assert "vp2 p2 0 {vdd}" in text and "vp1 p1 0 0" in text and "vp1e p1e 0 0" in text
+
+
+def test_resistance_extraction_of_the_same_layout():
+    same_layout(CASES / "supply_c.spice", CASES / "supply_rc.spice", "welsh_core")
+
+
+@pytest.mark.parametrize("case", ["supply_other_size.spice", "supply_one_device_less.spice"])
+def test_extraction_of_another_layout_fails(case):
+    with pytest.raises(NetlistError, match="not an extraction of the layout"):
+        same_layout(CASES / "supply_c.spice", CASES / case, "welsh_core")
+    with pytest.raises(NetlistError, match="not an extraction of the layout"):
+        same_layout(CASES / case, CASES / "supply_rc.spice", "welsh_core")

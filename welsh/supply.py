@@ -12,6 +12,7 @@ from welsh.ngspice import ROOT, STDCELLS, SimulationError, run
 SUPPLIES = ("vdd", "vss")
 PIECE = re.compile(r"^piece (\d+) (\S+)$", re.MULTILINE)
 STATE = re.compile(r"^state (\w+) (\S+)$", re.MULTILINE)
+SIZES = re.compile(r"^X\S*\s.*?\s(sg13_[lh]v_\w+)\s.*?\bw=(\S+)\s+l=(\S+)", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,20 @@ def pieces(elements: list[Element]) -> dict[str, list[str]]:
 
 def devices_on(elements: list[Element], node: str) -> tuple[Element, ...]:
     return tuple(element for element in elements if element.model and node in element.nodes)
+
+
+def same_layout(own: Path, other: Path, cell: str) -> None:
+    """Fails unless two extractions hold the same ports and the same devices, size for size."""
+    def inventory(path: Path) -> tuple[list[str], list[tuple[str, ...]]]:
+        text = path.read_text()
+        ports, elements = subcircuit(text, cell)
+        sizes = SIZES.findall(text)
+        if len(sizes) != sum(1 for element in elements if element.model.startswith(("sg13_lv_", "sg13_hv_"))):
+            raise NetlistError(f"{path}: a device without its w and l")
+        return ports, sorted(sizes)
+
+    if inventory(own) != inventory(other):
+        raise NetlistError(f"{other} is not an extraction of the layout that this run simulates")
 
 
 # DECK
@@ -84,6 +99,9 @@ def deck(header: str, netlist: str, nodes: list[str]) -> str:
         "ron outn xcore.sumn 1e9",
         ".nodeset v(outp)=0.6 v(outn)=0.6 v(xcore.sump)=0.6 v(xcore.sumn)=0.6",
         ".nodeset v(xcore.xamp_start)=0 v(xcore.xamp_det)=0",
+        "",
+        "* KLU factors the resistance mesh of the supplies several times faster than the default solver.",
+        ".options klu",
         "",
         ".control",
         "set num_threads=1",
@@ -163,6 +181,8 @@ def describe(element: Element) -> str:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Supply drop inside the extracted core at its hold-phase operating point.")
     parser.add_argument("--cell", default="welsh_core")
+    parser.add_argument("--netlist", type=Path,
+                        help="a resistance extraction of the same layout, in place of the run's own netlist")
     args = parser.parse_args(argv)
     try:
         netlist, header = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
@@ -172,6 +192,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     try:
+        if args.netlist:
+            same_layout(netlist, args.netlist, args.cell)
+            netlist = args.netlist
         _, elements = subcircuit(netlist.read_text(), args.cell)
         nodes = pieces(elements)
         order = nodes["vdd"] + nodes["vss"]
