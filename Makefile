@@ -6,7 +6,7 @@ CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 plots $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 sfdr-amplitude plots $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, the model, then the whole sign-off.
 test: pytest extracted model signoff
@@ -54,6 +54,13 @@ crossings: extracted
 # draws no fewer than two mismatch samples, so samples 1 and 2 run side by side.
 trim32: extracted
 	signoff sim runs/trim32.toml trim_32 --corner tt --samples 2 -j 2 --out build/trim32
+
+# Outside CI: SFDR and its harmonics at 0, -3, -6 and -12 dBFS and at 0.55 and 0.65 V of input
+# common mode, at tt and ss_cold on the schematic. Each record takes about 12 CPU-minutes.
+AMPLITUDES := 0.25,0.177,0.1253,0.0628
+sfdr-amplitude:
+	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at amp=$(AMPLITUDES) -j 3 --out build/sfdr-amplitude/amplitude
+	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at vicm=0.55,0.65 -j 3 --out build/sfdr-amplitude/common-mode
 
 clean:
 	rm -rf build
