@@ -56,7 +56,7 @@ trim32: extracted
 	signoff sim runs/trim32.toml trim_32 --corner tt --samples 2 -j 2 --out build/trim32
 
 # Outside CI: SFDR and its harmonics at 0, -3, -6 and -12 dBFS and at 0.55 and 0.65 V of input
-# common mode, at tt and ss_cold on the schematic. Each record takes about 12 CPU-minutes.
+# common mode, at tt and ss_cold on the schematic. Each record takes 12 to 17 CPU-minutes.
 AMPLITUDES := 0.25,0.177,0.1253,0.0628
 sfdr-amplitude:
 	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at amp=$(AMPLITUDES) -j 3 --out build/sfdr-amplitude/amplitude
