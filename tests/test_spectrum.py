@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from welsh.spectrum import SpectrumError, measure, parse_samples
+from welsh.spectrum import SpectrumError, harmonic_bins, harmonics, measure, parse_samples
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -48,6 +48,50 @@ def test_sndr_of_long_record():
     result = measure(record, 1001, 4096)
     assert result.sfdr_db == pytest.approx(66.0, abs=0.1)
     assert result.sndr_db == pytest.approx(66.0 - 10 * math.log10(2), abs=0.1)
+
+
+# HARMONICS
+
+def distorted(count, signal_bin, sizes):
+    record = 0.5 * tone(count, signal_bin)
+    for order, size in sizes.items():
+        record += size * tone(count, order * signal_bin, 0.2 * order)
+    return record
+
+
+def test_folds_of_bin_31():
+    assert harmonic_bins(31, 64) == {2: 2, 3: 29, 4: 4, 5: 27, 6: 6, 7: 25}
+    assert harmonic_bins(1001, 4096) == {2: 2002, 3: 1093, 4: 92, 5: 909, 6: 1910, 7: 1185}
+
+
+def test_harmonic_sizes_at_their_folds():
+    sizes = {2: 20e-6, 3: 103e-6, 4: 7e-6, 5: 41e-6, 6: 3e-6, 7: 12e-6}
+    found = harmonics(distorted(64, 31, sizes), 31, 64)
+    assert found == pytest.approx(sizes, abs=0.01e-6)
+
+
+@pytest.mark.parametrize("third, fifth", [(150e-6, 30e-6), (30e-6, 150e-6)])
+def test_harmonics_in_either_order(third, fifth):
+    found = harmonics(distorted(64, 31, {3: third, 5: fifth}), 31, 64)
+    assert found[3] == pytest.approx(third, abs=0.01e-6)
+    assert found[5] == pytest.approx(fifth, abs=0.01e-6)
+    assert max(found[order] for order in (2, 4, 6, 7)) < 1e-9
+
+
+@pytest.mark.parametrize("count, signal_bin, reason", [
+    (7, 2, "onto DC"),               # 7 x 2 = 14
+    (8, 3, "onto the carrier"),      # 7 x 3 = 21, folds to 3
+    (12, 5, "Nyquist"),              # 6 x 5 = 30, folds to 6
+    (9, 2, "harmonics 4 and 5"),     # 8 and 10 both fold to 1
+])
+def test_harmonics_that_fold_together(count, signal_bin, reason):
+    with pytest.raises(SpectrumError, match=reason):
+        harmonics(tone(count, signal_bin), signal_bin, count)
+
+
+def test_harmonics_of_short_record():
+    with pytest.raises(SpectrumError, match="63 samples"):
+        harmonics(distorted(64, 31, {3: 1e-4})[:63], 31, 64)
 
 
 # REFUSALS
@@ -118,6 +162,25 @@ def test_command_line_prints_figures():
 @pytest.mark.parametrize("name", ["sine_bin31_garbled.txt", "sine_bin31_truncated.txt"])
 def test_command_line_refuses(name):
     done = run(str(CASES / name), "--samples", "64", "--bin", "31")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert name in done.stderr
+
+
+def test_command_line_prints_harmonics():
+    done = run(str(CASES / "sine_bin31.txt"), "--samples", "64", "--bin", "31", "--harmonics")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert list(figures) == ["sfdr_db", "sndr_db", "hd2_uv", "hd3_uv", "hd4_uv", "hd5_uv", "hd6_uv", "hd7_uv"]
+    # -70 dBc at bin 2 and -65 dBc at bin 29 on a 0.4 V carrier
+    assert figures["hd2_uv"] == pytest.approx(126.49, abs=0.02)
+    assert figures["hd3_uv"] == pytest.approx(224.94, abs=0.02)
+    assert max(figures[f"hd{order}_uv"] for order in (4, 5, 6, 7)) < 0.01
+
+
+@pytest.mark.parametrize("name", ["sine_bin31_garbled.txt", "sine_bin31_truncated.txt"])
+def test_command_line_refuses_harmonics(name):
+    done = run(str(CASES / name), "--samples", "64", "--bin", "31", "--harmonics")
     assert done.returncode != 0
     assert done.stdout == ""
     assert name in done.stderr

@@ -7,6 +7,9 @@ from pathlib import Path
 import numpy as np
 
 
+HIGHEST_HARMONIC = 7
+
+
 class SpectrumError(ValueError):
     pass
 
@@ -64,7 +67,7 @@ def check_bin(signal_bin: int, count: int) -> None:
         raise SpectrumError(f"signal bin {signal_bin} is not coprime with {count} samples")
 
 
-def measure(samples, signal_bin: int, count: int) -> Spectrum:
+def as_record(samples, count: int) -> np.ndarray:
     try:
         record = np.asarray(samples, dtype=float)
     except (TypeError, ValueError):
@@ -75,6 +78,11 @@ def measure(samples, signal_bin: int, count: int) -> Spectrum:
         raise SpectrumError(f"record has {record.size} samples, expected {count}")
     if not np.all(np.isfinite(record)):
         raise SpectrumError("record contains missing or non-finite samples")
+    return record
+
+
+def measure(samples, signal_bin: int, count: int) -> Spectrum:
+    record = as_record(samples, count)
     check_bin(signal_bin, count)
 
     # single-sided power per bin
@@ -99,6 +107,42 @@ def _ratio_db(carrier: float, rest: float) -> float:
     return math.inf if rest == 0 else 10 * math.log10(carrier / rest)
 
 
+# HARMONICS
+
+def folded_bin(order: int, signal_bin: int, count: int) -> int:
+    place = order * signal_bin % count
+    return min(place, count - place)
+
+
+def harmonic_bins(signal_bin: int, count: int, highest: int = HIGHEST_HARMONIC) -> dict[int, int]:
+    check_bin(signal_bin, count)
+    bins = {order: folded_bin(order, signal_bin, count) for order in range(2, highest + 1)}
+    for order, place in bins.items():
+        if place == 0:
+            raise SpectrumError(f"harmonic {order} of bin {signal_bin} folds onto DC in {count} samples")
+    for order, place in bins.items():
+        if place == signal_bin:
+            raise SpectrumError(f"harmonic {order} of bin {signal_bin} folds onto the carrier in {count} samples")
+
+    # A tone at N/2 is read at one phase only, so its size is not known.
+    for order, place in bins.items():
+        if 2 * place == count:
+            raise SpectrumError(f"harmonic {order} of bin {signal_bin} folds onto bin {place}, the Nyquist bin of {count} samples")
+    for order, place in bins.items():
+        clash = [other for other, there in bins.items() if other < order and there == place]
+        if clash:
+            raise SpectrumError(f"harmonics {clash[0]} and {order} of bin {signal_bin} both fold onto bin {place} in {count} samples")
+    return bins
+
+
+def harmonics(samples, signal_bin: int, count: int, highest: int = HIGHEST_HARMONIC) -> dict[int, float]:
+    """Peak amplitude of each harmonic at its folded bin, in the record's units."""
+    record = as_record(samples, count)
+    bins = harmonic_bins(signal_bin, count, highest)
+    spectrum = np.fft.rfft(record)
+    return {order: 2 * abs(spectrum[place]) / count for order, place in bins.items()}
+
+
 # COMMAND LINE
 
 def main(argv: list[str] | None = None) -> int:
@@ -110,10 +154,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--samples", type=int, required=True, help="expected record length")
     parser.add_argument("--bin", type=int, required=True, dest="signal_bin", help="signal bin")
     parser.add_argument("--prefix", default="", help="printed as NAME_sfdr_db and NAME_sndr_db")
+    parser.add_argument("--harmonics", action="store_true",
+                        help="also print hd2_uv to hd7_uv, each harmonic's amplitude in microvolts")
     args = parser.parse_args(argv)
 
     try:
-        result = measure(read_samples(args.file), args.signal_bin, args.samples)
+        samples = read_samples(args.file)
+        result = measure(samples, args.signal_bin, args.samples)
+        amplitudes = harmonics(samples, args.signal_bin, args.samples) if args.harmonics else {}
     except (OSError, UnicodeDecodeError, SpectrumError) as error:
         print(f"spectrum: {args.file}: {error}", file=sys.stderr)
         return 1
@@ -121,6 +169,8 @@ def main(argv: list[str] | None = None) -> int:
     name = f"{args.prefix}_" if args.prefix else ""
     print(f"{name}sfdr_db = {result.sfdr_db:.2f}")
     print(f"{name}sndr_db = {result.sndr_db:.2f}")
+    for order, amplitude in amplitudes.items():
+        print(f"{name}hd{order}_uv = {1e6 * amplitude:.2f}")
     return 0
 
 
