@@ -4,7 +4,9 @@ WELSH hold settling, 0.8 V differential input steps with stretched holds as the 
 * gmin stepping never converges on the macro's operating point, while source stepping and the
 * transient operating point after it do, so it is left out (figures alike to six digits, 8 to 17 s
 * less a run).
-.option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
+.option gminsteps=0 method=gear vntol=1e-6 abstol=1e-12
+.param reltol=1e-3 trtol=7 maxstep=5n
+.csparam reltol={reltol} trtol={trtol} maxstep={maxstep}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -97,7 +99,8 @@ xbench inps inns clks 0 0 0 0 0 outp outn p2e vdd vddb vcms welsh_bench
 
 .control
 save v(vdd) v(outp) v(outn) v(p2e)
-tran 0.2n 6.12u 0 5n
+option reltol=$&reltol trtol=$&trtol
+tran 0.2n 6.12u 0 $&maxstep
 let outd = v(outp) - v(outn)
 
 let half = 0.5 * v(vdd)[0]

@@ -7,7 +7,9 @@ WELSH SFDR and power, 64 held samples of a full-scale sine at bin 31
 * The truncation error is held at trtol=3 in place of 7. With 7 the record stopped at tt on a
 * timestep too small, and a smaller step limit moved the spurs by up to 9 dB; with 3 they agree
 * within 0.3 dB with reltol=1e-4 at 60% of its time (by hand at tt, 2026-12-23).
-.option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12 trtol=3
+.option gminsteps=0 method=gear vntol=1e-6 abstol=1e-12
+.param reltol=1e-3 trtol=3 maxstep=5n
+.csparam reltol={reltol} trtol={trtol} maxstep={maxstep}
 
 .param fs=10e6 nrec=64 nbin=31 nwarm=4
 .param fin={nbin*fs/nrec} amp=0.25
@@ -29,7 +31,8 @@ xbench inps inns clks 0 0 0 0 0 outp outn p2e vdd vddb vcms welsh_bench
 .control
 save v(vdd) v(outp) v(outn) v(p2e) i(vdd)
 let tstop = (nwarm + nrec + 0.5) / fs
-tran 0.2n $&tstop 0 5n
+option reltol=$&reltol trtol=$&trtol
+tran 0.2n $&tstop 0 $&maxstep
 let outd = v(outp) - v(outn)
 
 * HELD SAMPLES
