@@ -6,7 +6,7 @@ CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 plots $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 convergence plots $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, the model, then the whole sign-off.
 test: pytest extracted model signoff
@@ -54,6 +54,14 @@ crossings: extracted
 # draws no fewer than two mismatch samples, so samples 1 and 2 run side by side.
 trim32: extracted
 	signoff sim runs/trim32.toml trim_32 --corner tt --samples 2 -j 2 --out build/trim32
+
+# Outside CI: the tolerance study of the sfdr and settle benches, at most three runs at once. It
+# must be repeated whenever the core is redrawn, because the deck's settings rest on it.
+convergence: extracted
+	rm -rf build/convergence
+	mkdir -p build/convergence
+	python3 -m welsh.convergence build/convergence --jobs 3 > build/convergence/report.md; \
+	  status=$$?; cat build/convergence/report.md; exit $$status
 
 clean:
 	rm -rf build
