@@ -78,13 +78,13 @@ def lay_out(folder, run="convergence_run.txt", post="convergence_post.txt", summ
     (point / "run.log").write_text((CASES / run).read_text())
     if post:
         (point / "post.log").write_text((CASES / post).read_text())
-    folder.with_suffix(".out").write_text((CASES / summary).read_text())
-    folder.with_suffix(".time").write_text((CASES / "convergence_time.txt").read_text())
+    (folder.parent / f"{folder.name}.out").write_text((CASES / summary).read_text())
+    (folder.parent / f"{folder.name}.time").write_text((CASES / "convergence_time.txt").read_text())
     return folder
 
 
 def test_finished_run(tmp_path):
-    done = read_run(lay_out(tmp_path / "finished"), "sfdr", SFDR.shown)
+    done = read_run(lay_out(tmp_path / "reltol_1e-3_trtol_3_maxstep_2.5e-11"), "sfdr", SFDR.shown)
     assert done.failure == ""
     assert done.values["sfdr_db"] == 75.77
     assert done.values["hd3_uv"] == 81.37
@@ -106,7 +106,7 @@ def test_failed_run(tmp_path, files, failure):
 def test_run_without_log(tmp_path):
     folder = tmp_path / "crashed"
     folder.mkdir()
-    folder.with_suffix(".time").write_text("3.1 0.2\n")
+    (tmp_path / "crashed.time").write_text("3.1 0.2\n")
     assert read_run(folder, "sfdr", SFDR.shown).failure == "no run log"
 
 

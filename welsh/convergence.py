@@ -60,20 +60,27 @@ SFDR = Study(
     watched={"hd2_uv": 5},
 )
 
+# The end of a hold at tt scatters by about 3 uV either way between step limits of 0.2 and
+# 0.025 ns with no trend, so the settling figure is held to 10 uV, 2% of its row.
 SETTLE = Study(
     bench="settle",
     ladder=[Setting("1e-3", "7", step) for step in ("5e-9", "2e-10", "1e-10", "5e-11", "2.5e-11", "1.25e-11")],
     extra=[Setting("1e-4", "7", "1e-10")],
     first=["tt", "ss_hot"],
-    tolerances={"error_mv": 0.005},
+    tolerances={"error_mv": 0.010},
     shown=["error_mv", "fullscale_error_mv", "output_cm_sample_mv", "output_cm_hold_mv"],
-    watched={"fullscale_error_mv": 0.005, "output_cm_sample_mv": 0.1, "output_cm_hold_mv": 0.1},
+    watched={"fullscale_error_mv": 0.010, "output_cm_sample_mv": 0.1, "output_cm_hold_mv": 0.1},
 )
 
 STUDIES = {study.bench: study for study in (SFDR, SETTLE)}
 
 
 # READING A RUN
+
+def beside(folder: Path, suffix: str) -> Path:
+    """A file next to a run folder, whose name holds dots of its own (maxstep_2.5e-11)."""
+    return folder.parent / (folder.name + suffix)
+
 
 @dataclass
 class Run:
@@ -104,7 +111,7 @@ def summary_fault(text: str, bench: str) -> str:
 
 
 def read_run(folder: Path, bench: str, wanted: list[str]) -> Run:
-    cpu = read_cpu(folder.with_suffix(".time"))
+    cpu = read_cpu(beside(folder, ".time"))
     logs = sorted((folder / "spec" / bench).glob("*/run.log"))
     if len(logs) > 1:
         raise StudyError(f"{folder}: {len(logs)} run logs of {bench}, expected one")
@@ -113,7 +120,7 @@ def read_run(folder: Path, bench: str, wanted: list[str]) -> Run:
     text = logs[0].read_text()
     if re.search(r"timestep too small", text, flags=re.IGNORECASE):
         return Run({}, cpu, "timestep too small")
-    fault = summary_fault(folder.with_suffix(".out").read_text(), bench)
+    fault = summary_fault(beside(folder, ".out").read_text(), bench)
     if fault:
         return Run({}, cpu, fault)
     post = logs[0].with_name("post.log")
@@ -172,10 +179,10 @@ def choose(results: dict[tuple[str, Setting], Run], ladder: list[Setting], corne
 def run_one(folder: Path, bench: str, corner: str, setting: Setting) -> None:
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *setting.arguments(), "--out", str(folder)]
-    with open(folder.with_suffix(".out"), "w") as log:
+    with open(beside(folder, ".out"), "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         _, _, usage = os.wait4(process.pid, 0)
-    folder.with_suffix(".time").write_text(f"{usage.ru_utime:.2f} {usage.ru_stime:.2f}\n")
+    beside(folder, ".time").write_text(f"{usage.ru_utime:.2f} {usage.ru_stime:.2f}\n")
 
 
 def run_all(jobs: list[tuple[Path, str, str, Setting]], slots: threading.Semaphore) -> None:
@@ -196,7 +203,7 @@ def gather(study: Study, base: Path) -> dict[tuple[str, Setting], Run]:
     for corner in CORNERS:
         for setting in study.ladder + study.extra:
             folder = base / study.bench / corner / setting.name
-            if folder.with_suffix(".time").exists():
+            if beside(folder, ".time").exists():
                 results[corner, setting] = read_run(folder, study.bench, study.shown)
     return results
 
