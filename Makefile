@@ -6,7 +6,7 @@ CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 sfdr-amplitude plots $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 sfdr-amplitude convergence plots $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, the model, then the whole sign-off.
 test: pytest extracted model signoff
@@ -66,6 +66,14 @@ AMPLITUDES := 0.25,0.177,0.1253,0.0628
 sfdr-amplitude:
 	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at amp=$(AMPLITUDES) -j 3 --out build/sfdr-amplitude/amplitude
 	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at vicm=0.55,0.65 -j 3 --out build/sfdr-amplitude/common-mode
+
+# Outside CI: the tolerance study of the sfdr and settle benches, at most three runs at once. It
+# must be repeated whenever the core is redrawn, because the deck's settings rest on it.
+convergence: extracted
+	rm -rf build/convergence
+	mkdir -p build/convergence
+	python3 -m welsh.convergence build/convergence --jobs 3 > build/convergence/report.md; \
+	  status=$$?; cat build/convergence/report.md; exit $$status
 
 clean:
 	rm -rf build
