@@ -60,12 +60,14 @@ crossings: extracted
 trim32: extracted
 	signoff sim runs/trim32.toml trim_32 --corner tt --samples 2 -j 2 --out build/trim32
 
-# Outside CI: SFDR and its harmonics at 0, -3, -6 and -12 dBFS and at 0.55 and 0.65 V of input
-# common mode, at tt and ss_cold on the schematic. Each record takes 12 to 17 CPU-minutes.
-AMPLITUDES := 0.25,0.177,0.1253,0.0628
-sfdr-amplitude:
-	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at amp=$(AMPLITUDES) -j 3 --out build/sfdr-amplitude/amplitude
-	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --schematic --corner tt,ss_cold --at vicm=0.55,0.65 -j 3 --out build/sfdr-amplitude/common-mode
+# Outside CI: SFDR and its harmonics against amplitude (0, -6 and -20 dBFS) and input common mode
+# (0.5 to 0.7 V) at tt and ss_cold, and at 0.55 and 0.65 V at ss_hot and ff_cold, on the extracted
+# core at a 0.05 ns step limit (doc/runs/convergence-2026-12-24.md). About 15 CPU-minutes a record.
+STUDY_TOLERANCES := --at reltol=1e-3 --at trtol=3 --at maxstep=5e-11
+sfdr-amplitude: extracted
+	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --corner tt,ss_cold --at amp=0.25,0.125,0.025 $(STUDY_TOLERANCES) -j 3 --out build/sfdr-amplitude/amplitude
+	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --corner tt,ss_cold --at vicm=0.5,0.55,0.65,0.7 $(STUDY_TOLERANCES) -j 3 --out build/sfdr-amplitude/common-mode
+	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --corner ss_hot,ff_cold --at vicm=0.55,0.65 $(STUDY_TOLERANCES) -j 3 --out build/sfdr-amplitude/common-mode-other
 
 # Outside CI: the tolerance study of the sfdr and settle benches, at most three runs at once. It
 # must be repeated whenever the core is redrawn, because the deck's settings rest on it.

@@ -12,7 +12,7 @@ WELSH SFDR and power, 64 held samples of a full-scale sine at bin 31
 .csparam reltol={reltol} trtol={trtol} maxstep={maxstep}
 
 .param fs=10e6 nrec=64 nbin=31 nwarm=4
-.param fin={nbin*fs/nrec} amp=0.25
+.param fin={nbin*fs/nrec} amp=0.25 vicm=0.6
 .csparam fs={fs} nrec={nrec} nwarm={nwarm}
 
 * SUPPLIES
@@ -21,8 +21,8 @@ vddb vddb 0 {vdd}
 vcm vcms 0 0.6
 
 * STIMULUS
-vinp inps 0 sin(0.6 {amp} {fin})
-vinn inns 0 sin(0.6 {-amp} {fin})
+vinp inps 0 sin({vicm} {amp} {fin})
+vinn inns 0 sin({vicm} {-amp} {fin})
 vclk clks 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n {1/fs})
 
 * DEVICE UNDER TEST

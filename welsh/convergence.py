@@ -51,7 +51,7 @@ class Study:
 # Only the step limit climbs the ladder, because it moved the SFDR record far more than reltol
 # did. The extras show reltol and trtol beside it.
 SFDR = Study(
-    bench="sfdr",
+    bench="sfdr_record",
     ladder=[Setting("1e-3", "3", step) for step in ("5e-9", "2e-10", "1e-10", "5e-11", "2.5e-11", "1.25e-11")],
     extra=[Setting("1e-4", "3", "5e-11"), Setting("1e-3", "1", "5e-9")],
     first=["tt", "ss_cold"],
