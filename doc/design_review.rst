@@ -140,3 +140,58 @@ the rows offset_known_trimmed, offset_known_codes and offset_known_dnl. They put
        operating points now converge directly. The sample-phase point still needs the fallback at
        some corners.
      - The printed state of ``noise``, ``loop_hold``, ``loop_sample`` and ``loop_cm``.
+
+Review of the drawn core and the model
+--------------------------------------
+
+A third review read the first drawn core, its extraction and the model-agreement attempts, and
+ran the SFDR deck with tighter tolerances. The core was redrawn about one mirror axis (commit
+83d69cd and after). The figures below come from runs of the redrawn core at tt by hand
+(``signoff sim``, 2026-12-24) unless the record named says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Both supplies reached the devices through one 0.4 um Metal3 trunk and single-cut vias. A
+       resistance extraction of that core read 59.7 mV below VDD and 48.6 mV above VSS at tt.
+     - serious
+     - A Metal4 shield of VSS and VDD strips over every row and channel, ending on a ring of
+       Metal5 and TopMetal1 whose ports sit at the middle of its lower side. Every supply source
+       strip has its own stack, wide sources are strapped at both ends of their strips, and each
+       channel runs its supply rail on the side its pins come from. 2.25 mV below VDD and
+       2.25 mV above VSS at tt (doc/notes/resistance-extraction.md).
+     - Own row ``core_supply_drop`` of signoff/welsh_core.toml, at most 5 mV, on a resistance
+       extraction of the same GDS.
+   * - E2
+     - The halves were not mirror images. OUTP and OUTN differed by 54% in wiring capacitance,
+       the C2 plates by 22%, the summing nodes by 10%.
+     - serious
+     - Every row is its left half, a centre and the mirror image of the left half with each
+       device's partner. Matched pairs are quads in two rows, the input pair with dummies. Shared
+       nets rise on mirrored pairs of risers. Each summing-node strap runs between a C2 track and
+       a C1 track of its side. The worst pair now differs by 0.38% (OUTP/OUTN).
+     - Own row ``wiring_balance`` of signoff/welsh.toml, at most 3%, read from the netlist that
+       the benches simulate.
+   * - E3
+     - 0.212 mm2, 85% empty.
+     - serious
+     - Rows under the sampling array, the Miller capacitors and the CMFB capacitors, with the
+       routing on Metal2 and Metal3 under the Metal4 shield. 70,943 um2 (273.5 x 259.4 um). The
+       plan's target of 50,000 um2 is not reached, because the rows of the bias, trim and
+       second-stage devices are wider than the Miller capacitors and the trim logic needs a row of
+       its own above them.
+     - Goal on ``welsh_core.area_um2`` of at most 80,000 um2 in signoff/welsh_core.toml.
+   * - E4
+     - No guard ring round the input pair, clocked PMOS wells next to it and clock rails under it.
+     - moderate
+     - A p+ ring round the input pair, its cascodes and dummies. An n+ ring in the well of the
+       PMOS switch row. The switch rows, and with them every clock rail, sit below the sinks and
+       the tail, and clocks rise on risers at the outer ends of the rows.
+     - DRC and LVS of signoff/welsh_core.toml; the offset and SFDR rows on the new extraction.

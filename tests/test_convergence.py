@@ -138,7 +138,7 @@ def test_verdict_sums_four_corners():
     results = ladder_results({corner: converged for corner in CORNERS})
     results["ss_cold", LADDER[1]] = Run({"sfdr_db": 75.9, "hd3_uv": 101.0}, 700.0)
     study = replace(SFDR, ladder=LADDER, tolerances=TOLERANCES)
-    assert verdict(study, results) == "sfdr: reltol=1e-3 trtol=3 step 0.2 ns, 16.7 CPU-minutes for the four corners"
+    assert verdict(study, results) == "sfdr_record: reltol=1e-3 trtol=3 step 0.2 ns, 16.7 CPU-minutes for the four corners"
 
 
 def test_watched_figure_is_flagged_but_not_judged():
