@@ -1,12 +1,12 @@
 CORNER ?= tt
 CONFIG := signoff/welsh.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sfdr settle noise offset offset_known offset_end trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb wiring
+BENCHES := sfdr settle noise offset offset_known model_noise trim loop_hold loop_sample loop_cm powerup transfer clkgen cmfb wiring
 CROSSING_BENCHES := clkgen cmfb loop_hold loop_sample trim transfer settle noise sfdr
 CROSSINGS := ff_hot_low ss_passives_bcs ff_passives_wcs
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 sfdr-amplitude convergence plots $(addprefix bench-,$(BENCHES)) clean
+.PHONY: test pytest model gds extracted signoff sfdr crossings trim32 sfdr-amplitude offset-end convergence plots $(addprefix bench-,$(BENCHES)) clean
 
 # The test command of the project: unit tests, the drawn core, the model, then the whole sign-off.
 test: pytest extracted model signoff
@@ -68,6 +68,10 @@ sfdr-amplitude: extracted
 	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --corner tt,ss_cold --at amp=0.25,0.125,0.025 $(STUDY_TOLERANCES) -j 3 --out build/sfdr-amplitude/amplitude
 	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --corner tt,ss_cold --at vicm=0.5,0.55,0.65,0.7 $(STUDY_TOLERANCES) -j 3 --out build/sfdr-amplitude/common-mode
 	signoff sim runs/sfdr_amplitude.toml sfdr_amplitude --corner ss_hot,ff_cold --at vicm=0.55,0.65 $(STUDY_TOLERANCES) -j 3 --out build/sfdr-amplitude/common-mode-other
+
+# Outside CI: the trim case near the end of the range at the four corners, about 1 CPU-minute each.
+offset-end: extracted
+	signoff sim runs/offset_end.toml offset_end --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/offset-end
 
 # Outside CI: the tolerance study of the sfdr and settle benches, at most three runs at once. It
 # must be repeated whenever the core is redrawn, because the deck's settings rest on it.

@@ -155,6 +155,20 @@ foreach edge 19 20 21 22
 end
 let cmsample_mv = 1000 * cmsample
 let cmhold_mv = 1000 * cmhold
+* WAVEFORM
+* The rising 0.8 V hold against its stretched reference, every 0.5 ns over the 50 ns before its
+* P2E fall where the error is read, for the datasheet's settling plot.
+shell rm -f settle_wave.txt
+let k = 0
+while k <= 100
+  let tw = ta - (100 - k) * 0.5e-9
+  meas tran wk find outd at=$&tw
+  let dk = 1000 * (wk - vb)
+  let tk_ns = (k - 100) * 0.5
+  echo "$&tk_ns $&dk" >> settle_wave.txt
+  let k = k + 1
+end
+
 echo "output_cm_sample_mv = $&cmsample_mv"
 echo "output_cm_hold_mv = $&cmhold_mv"
 echo "held_pos_v = $&vb"

@@ -11,7 +11,6 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from welsh.blocks import SETTLE_READS_NS, schedule  # noqa: E402
 from welsh.ngspice import figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -50,17 +49,18 @@ def spectrum(spec: Path, run: str, corner: str) -> None:
 # HOLD SETTLING
 
 def settling(spec: Path, run: str, corner: str) -> None:
-    values = figures(read(spec / "model" / corner / "blocks.log"))
-    cycles = schedule()
-    index = next(number for number, cycle in enumerate(cycles) if cycle.slope == +1 and cycle.level > 0.4)
-    reads = [values[f"step_{index}_{step}"] for step in range(len(SETTLE_READS_NS))]
-    final = values[f"out_{index}"]
+    """The settle bench's rising 0.8 V hold against its stretched reference, to the end of the hold."""
+    rows = [line.split() for line in read(spec / "settle" / corner / "settle_wave.txt").splitlines() if line.strip()]
+    time_ns = np.array([float(row[0]) for row in rows])
+    error_mv = np.abs(np.array([float(row[1]) for row in rows]))
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogy(SETTLE_READS_NS, [abs(final - read) * 1e3 + 1e-6 for read in reads], marker=".")
-    axes.axhline(0.5, color="0.5", linestyle="--")
-    axes.set_xlabel("time after p2 rises (ns)")
+    axes.semilogy(time_ns, error_mv + 1e-4, marker=".", markersize=3)
+    axes.axhline(0.5, color="0.5", linestyle="--", label="settling row, 0.5 mV")
+    axes.set_ylim(1e-3, 1e3)
+    axes.set_xlabel("time before P2E falls, where the row reads (ns)")
     axes.set_ylabel("distance from the held value (mV)")
-    axes.set_title(f"Hold settling of a {final:.2f} V step, {corner}")
+    axes.set_title(f"Hold settling of a 0.8 V differential step, {corner}")
+    axes.legend(loc="upper right")
     save(figure, "settling.png", run)
 
 

@@ -9,7 +9,7 @@ import numpy as np
 from welsh import model
 from welsh.blocks import LEVELS, characterise
 from welsh.ngspice import SimulationError, bench_body, figures, macro_deck, run
-from welsh.spectrum import SpectrumError, measure, read_samples
+from welsh.spectrum import SpectrumError, harmonics, measure, read_samples
 from welsh.trim import TrimError, search
 
 RECORD = 64
@@ -19,24 +19,40 @@ NOISE_RECORD = 4096
 NOISE_BIN = 1985  # 4.846 MHz, coprime with the record
 NOISE_SEED = 20261223
 KNOWN_OFFSET = 3e-3
+# A safety net far above the longest record of the convergence study, so that a record that
+# hangs ends as a failure of the bench.
+RECORD_TIMEOUT_S = 4 * 3600
 
 
-def transistor_record(header: str, folder: Path) -> list[float]:
-    """The SFDR bench's own deck on the same netlist, written to held.txt in this run's folder."""
-    text = run(folder, "sfdr", macro_deck("WELSH transistor record for the model", header, bench_body("sfdr")))
-    if "power_mw" not in figures(text):
+def transistor_record(header: str, folder: Path):
+    """The record of benches/sfdr.sp on this run's netlist, at the deck's converged tolerances."""
+    text = run(folder, "sfdr", macro_deck("WELSH SFDR record", header, bench_body("sfdr")), timeout=RECORD_TIMEOUT_S)
+    values = figures(text)
+    if "power_mw" not in values:
         raise SimulationError("sfdr: the record did not finish")
-    return read_samples(folder / "held.txt")
+    return read_samples(folder / "held.txt"), values["power_mw"]
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Model parameters from block simulations, then the model against the transistors.")
-    parser.add_argument("--noise", action="store_true", help="4096 samples with noise on, SNDR only")
+    parser = argparse.ArgumentParser(
+        description="The SFDR record on the transistors, then the model from block simulations on the same record.")
+    parser.add_argument("--noise", action="store_true", help="the model alone, 4096 samples with noise on, SNDR only")
     options = parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRANSISTOR RECORD
+    # The main figure comes first, so that it is printed even where the model fails after it.
+    if not options.noise:
+        samples, power_mw = transistor_record(header, folder)
+        transistors = measure(samples, SIGNAL_BIN, RECORD)
+        print(f"sfdr_db = {transistors.sfdr_db:.2f}")
+        print(f"sndr_db = {transistors.sndr_db:.2f}")
+        for order, amplitude in harmonics(samples, SIGNAL_BIN, RECORD).items():
+            print(f"hd{order}_uv = {1e6 * amplitude:.2f}")
+        print(f"power_mw = {power_mw:.4f}", flush=True)
 
     # PARAMETERS
     parameters, fit = characterise(header, vdd, folder)
@@ -55,6 +71,13 @@ def main(argv: list[str] | None = None) -> int:
         print(f"sndr_db = {spectrum.sndr_db:.3f}")
         print(f"sfdr_db = {spectrum.sfdr_db:.3f}")
         return 0
+
+    # SAME RECORD ON THE MODEL
+    record = model.run_sine(binary, params_path, folder, noise=False, seed=NOISE_SEED,
+                            nrec=RECORD, nbin=SIGNAL_BIN, nwarm=WARM)
+    modelled = measure(record, SIGNAL_BIN, RECORD)
+    print(f"model_sfdr_db = {modelled.sfdr_db:.3f}")
+    print(f"model_delta_db = {abs(modelled.sfdr_db - transistors.sfdr_db):.3f}")
 
     # GAIN AND SETTLING ON BOTH
     # The transistors' settling error is the fitted tail of a full-scale hold carried to its end.
@@ -78,15 +101,6 @@ def main(argv: list[str] | None = None) -> int:
                                     noise=True, seed=NOISE_SEED), count=32)
     print(f"trim_code = {noisy.code}")
     print(f"trim_code_error = {abs(noisy.code - quiet.code)}")
-
-    # SAME RECORD ON BOTH
-    transistors = measure(transistor_record(header, folder), SIGNAL_BIN, RECORD)
-    record = model.run_sine(binary, params_path, folder, noise=False, seed=NOISE_SEED,
-                            nrec=RECORD, nbin=SIGNAL_BIN, nwarm=WARM)
-    modelled = measure(record, SIGNAL_BIN, RECORD)
-    print(f"transistor_sfdr_db = {transistors.sfdr_db:.3f}")
-    print(f"model_sfdr_db = {modelled.sfdr_db:.3f}")
-    print(f"sfdr_delta_db = {abs(modelled.sfdr_db - transistors.sfdr_db):.3f}")
     return 0
 
 
