@@ -46,11 +46,11 @@ XM18 SRB VCM TRB VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.18p ad=2.18p ps=13.48u
 * XM14 returns half of the REF current to DP, so XM9 carries half of the balance current and
 * falls to about 5% of it once the output common mode is 0.25 V low, even with a full-scale
 * held output. The always-on sinks in the op-amp then pull X1 down.
-* At balance XM9 carries (2 x 28 + 1.8)/2 = 29 uA and the loads need (548 - 10)/2 + 24 - 4.5
-* = 289 uA (tail share, start-up sink, trim current in), so the loads are ten times XM9.
-XM9 DP CMG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:10 to XM5/XM6 of the op-amp
-XM14 DP REFG VDD VDD sg13_lv_pmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ half of XM10
-XM10 DR REFG VDD VDD sg13_lv_pmos w=12u l=0.75u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ twice XM9 for twice its current, equal drain levels
+* At balance XM9 carries (2 x 28 + 1.8)/2 = 29 uA and the loads need (864 - 10)/2 + 24 - 4.5
+* = 446 uA (tail share, start-up sink, trim current in), so the loads are 15.5 times XM9.
+XM9 DP CMG VDD VDD sg13_lv_pmos w=4.8u l=0.6u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 1:15.5 to XM5/XM6 of the op-amp, at their L
+XM14 DP REFG VDD VDD sg13_lv_pmos w=4.8u l=0.6u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ half of XM10
+XM10 DR REFG VDD VDD sg13_lv_pmos w=9.6u l=0.6u ng=2 as=3.264p ad=1.824p ps=20.56u pd=10.36u $ twice XM9 for twice its current, equal drain levels
 
 * LEVEL SHIFT
 * XM11 pulls 1.8 uA through XR9, which holds DP 0.2 V above CMG. The upper pair device keeps

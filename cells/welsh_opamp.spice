@@ -1,21 +1,21 @@
 .subckt welsh_opamp INP INN OUTP OUTN X1P X1N CMG VBN VBP VDD VSS
 
 * INPUT PAIR AND TAIL
-XM1 D1P INP TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ gm 3.6 mS at 270 uA, L=0.5u for the low threshold, Cin 0.25 pF
-XM2 D1N INN TAIL VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ matches XM1
-XM3 X1P VCASN D1P VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ pair density, lifts the pair's low output resistance
-XM4 X1N VCASN D1N VSS sg13_lv_nmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u $ matches XM3
-XM0 TAIL VBN VSS VSS sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ 28 bias units, 550 uA
+XM1 D1P INP TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ 430 uA; with XC1 sets the hold crossover, 33 MHz at ss_hot for 0.5 mV of settling; L=0.5u for the low threshold
+XM2 D1N INN TAIL VSS sg13_lv_nmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ matches XM1
+XM3 X1P VCASN D1P VSS sg13_lv_nmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ pair density, lifts the pair's low output resistance
+XM4 X1N VCASN D1N VSS sg13_lv_nmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ matches XM3
+XM0 TAIL VBN VSS VSS sg13_lv_nmos w=220u l=1u ng=44 as=43.3p ad=41.8p ps=247.32u pd=236.72u $ 44 bias units, 864 uA
 
 * FIRST-STAGE LOADS
-XM5 X1P CMG VDD VDD sg13_lv_pmos w=60u l=0.75u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u $ XM9's density at 290 uA (1:10), gm/Id 6.5 keeps gm at half the pair's for noise
-XM6 X1N CMG VDD VDD sg13_lv_pmos w=60u l=0.75u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u $ matches XM5
+XM5 X1P CMG VDD VDD sg13_lv_pmos w=74.4u l=0.6u ng=12 as=16.0p ad=14.14p ps=91.96u pd=78.96u $ 15.5 times XM9 for 446 uA at balance; L=0.6u keeps the CMG pole, and the CM margin, where they were at 290 uA
+XM6 X1N CMG VDD VDD sg13_lv_pmos w=74.4u l=0.6u ng=12 as=16.0p ad=14.14p ps=91.96u pd=78.96u $ matches XM5
 
 * SECOND STAGE
-XM7 OUTP X1P VDD VDD sg13_lv_pmos w=220u l=0.35u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u $ gm 5.4 mS at 430 uA, L=0.35u trades gain against X1 load
+XM7 OUTP X1P VDD VDD sg13_lv_pmos w=220u l=0.35u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u $ carries the sinks' 550 uA, L=0.35u trades gain against X1 load
 XM8 OUTN X1N VDD VDD sg13_lv_pmos w=220u l=0.35u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u $ matches XM7
-XM9 SNKP VBN VSS VSS sg13_lv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u $ 22 bias units, 430 uA
-XM10 SNKN VBN VSS VSS sg13_lv_nmos w=110u l=1u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u $ matches XM9
+XM9 SNKP VBN VSS VSS sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ 28 bias units, 550 uA; the falling output slews on this current, 22 units overshot at ss_cold
+XM10 SNKN VBN VSS VSS sg13_lv_nmos w=140u l=1u ng=28 as=28.1p ad=26.6p ps=161.2u pd=150.6u $ matches XM9
 XM11 OUTP VCASS SNKP VSS sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ cascode for gain, output still reaches 0.35 V
 XM12 OUTN VCASS SNKN VSS sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ matches XM11
 

@@ -1135,6 +1135,16 @@ def find_pair(net, start, low, high):
     fail(f"riser {net}: no free pair of places near {start:.2f}")
 
 
+def find_mirrored(net, other, start, zones, other_zones, outward):
+    """The free place x for net nearest to start whose mirror -x is free for its partner."""
+    for step in range(0, 4000):
+        for x in ((start + outward * step * 0.05,) if outward else (start + step * 0.05, start - step * 0.05)):
+            x = grid(x, 0.05)
+            if abs(x) > 0.3 and free(net, x, *zones) and free(other, -x, *other_zones):
+                return x
+    fail(f"riser {net}: no free place near {start:.2f} whose mirror is free for {other}")
+
+
 def add_riser(net, x, zones):
     RISERS.setdefault(net, []).append((x, *zones))
     occupy(net, x, *zones)
@@ -1160,10 +1170,10 @@ for net in NETS:
     else:
         start, outward = sum(xs) / len(xs), 0
     if paired:
-        x = find_x(net, start, *zones, outward)
-        add_riser(net, x, zones)
         other_zones = riser_zones(other)
-        add_riser(other, -x if free(other, -x, *other_zones) else find_x(other, -x, *other_zones, 0), other_zones)
+        x = find_mirrored(net, other, start, zones, other_zones, outward)
+        add_riser(net, x, zones)
+        add_riser(other, -x, other_zones)
     elif net in CLOCKS:
         x = find_pair(net, start, *zones)
         add_riser(net, -x, zones)
