@@ -105,5 +105,8 @@ amplitude. It is a trade and not a win at every point:
 - At ss_cold full scale both switches stay below the plan's 66 dB, since the macro's own in-phase
   floor alone allows 68.6 dB there.
 
-The settle, noise, transfer, loop and clock benches hold at tt and ss_cold on the schematic with
-the new switch. The drawn core passes DRC and LVS with it at the same size.
+The settle, noise, transfer, loop and clock benches held at tt and ss_cold on the schematic with
+the new switch, at the benches' own tolerances of that day. The settle deck at a converged step
+limit then showed a settling failure at ss_hot that the earlier switch has too
+(doc/notes/hold-settling.md). The redrawn core passes DRC and LVS with the new switch
+(signoff/welsh_core.toml, 2026-12-24).
