@@ -165,8 +165,9 @@ ran the SFDR deck with tighter tolerances. The core was redrawn about one mirror
      - A Metal4 shield of VSS and VDD strips over every row and channel, ending on a ring of
        Metal5 and TopMetal1 whose ports sit at the middle of its lower side. Every supply source
        strip has its own stack, wide sources are strapped at both ends of their strips, and each
-       channel runs its supply rail on the side its pins come from. 2.25 mV below VDD and
-       2.25 mV above VSS at tt (doc/notes/resistance-extraction.md).
+       channel runs its supply rail on the side its pins come from. 2.75 mV below VDD and
+       2.56 mV above VSS at tt with 1.99 mA in the core (doc/notes/resistance-extraction.md,
+       doc/notes/hold-settling.md for the op-amp's current).
      - Own row ``core_supply_drop`` of signoff/welsh_core.toml, at most 5 mV, on a resistance
        extraction of the same GDS.
    * - E2
@@ -176,14 +177,15 @@ ran the SFDR deck with tighter tolerances. The core was redrawn about one mirror
      - Every row is its left half, a centre and the mirror image of the left half with each
        device's partner. Matched pairs are quads in two rows, the input pair with dummies. Shared
        nets rise on mirrored pairs of risers. Each summing-node strap runs between a C2 track and
-       a C1 track of its side. The worst pair now differs by 0.38% (OUTP/OUTN).
+       a C1 track of its side. The worst pair now differs by 2.04% (SUMP/SUMN, 87.2 against
+       85.4 fF, mostly 4.0 fF from SUMP to a VBN rail in the channel over the pair).
      - Own row ``wiring_balance`` of signoff/welsh.toml, at most 3%, read from the netlist that
        the benches simulate.
    * - E3
      - 0.212 mm2, 85% empty.
      - serious
      - Rows under the sampling array, the Miller capacitors and the CMFB capacitors, with the
-       routing on Metal2 and Metal3 under the Metal4 shield. 70,943 um2 (273.5 x 259.4 um). The
+       routing on Metal2 and Metal3 under the Metal4 shield. 71,199 um2 (276.2 x 257.8 um). The
        plan's target of 50,000 um2 is not reached, because the rows of the bias, trim and
        second-stage devices are wider than the Miller capacitors and the trim logic needs a row of
        its own above them.

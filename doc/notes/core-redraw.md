@@ -23,12 +23,13 @@ above VSS at tt, against the 5 mV row.
 
 Cause and fix: see doc/notes/resistance-extraction.md. Every supply source strip has its own via
 stack, wide sources are strapped across their source strips, and each channel runs its supply
-rail on the side its pins come from. The drop reads 2.25 mV on each rail.
+rail on the side its pins come from. The drop read 2.25 mV on each rail, and 2.75 mV below
+VDD and 2.56 mV above VSS once the op-amp of commit adfd9e1 drew 1.99 mA in the core.
 
 ## Area above the plan's target
 
-The core measures 273.5 x 258.6 um, 70,716 um2 (sign-off of signoff/welsh_core.toml at tt,
-2026-12-24): within the goal of 80,000 um2 but above the plan's target of 50,000 um2. The rows of
+The core measures 276.2 x 257.8 um, 71,199 um2 (sign-off of signoff/welsh_core.toml on commit
+adfd9e1, 2026-12-24): within the goal of 80,000 um2 but above the plan's target of 50,000 um2. The rows of
 the bias, trim and second-stage devices are wider than the Miller capacitors above them, and the
 trim logic needs a row of its own. No attempt to reach the target is recorded yet; it is not a
 limit of the specification.
