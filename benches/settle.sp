@@ -5,7 +5,10 @@ WELSH hold settling, 0.8 V differential input steps with stretched holds as the 
 * transient operating point after it do, so it is left out (figures alike to six digits, 8 to 17 s
 * less a run).
 .option gminsteps=0 method=gear vntol=1e-6 abstol=1e-12
-.param reltol=1e-3 trtol=7 maxstep=5n
+* The step limit of 0.2 ns is the loosest at which it and the two tighter steps of the study
+* (0.1 and 0.05 ns) agree within 10 uV of error_mv at all four corners; 5 ns hid 0.1 mV of the
+* error at ss_hot (doc/runs/convergence-2026-12-24.md, the settle study).
+.param reltol=1e-3 trtol=7 maxstep=0.2n
 .csparam reltol={reltol} trtol={trtol} maxstep={maxstep}
 
 * SUPPLIES
