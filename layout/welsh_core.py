@@ -1,3 +1,15 @@
+# WELSH CORE LAYOUT
+# Floorplan, drawn about one vertical mirror axis, from the bottom: the NMOS and PMOS input,
+# reference and feedback switch rows; the sinks, tail and CMFB devices with the input pair in its
+# p+ ring at the axis; the resistors; the PMOS loads, second stage and bias; the trim sources and
+# their logic. The 6 x 6 sampling array sits over the switch and core rows, beside the input pair
+# it feeds; the Miller and output capacitors (XC1 | XC3 XC4 | XC2, about the axis) cover the PMOS
+# rows, and the CMFB capacitors stand beside the array. A Metal4 shield of supply strips lies
+# between the rows and the capacitors, and a Metal5 and TopMetal1 ring carries the supplies.
+# The kit's layout rules on MIM (section 6.11) ask only for 0.6 um of Metal5 round a MIM and
+# 0.36 um of MIM round each TopVia1, and recommend at most 174,800 um2 of MIM a chip. Metal5 is the
+# lower plate, so devices and Metal1 to Metal4 may run under a capacitor.
+
 import os
 import sys
 
