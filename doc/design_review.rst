@@ -197,3 +197,29 @@ ran the SFDR deck with tighter tolerances. The core was redrawn about one mirror
        PMOS switch row. The switch rows, and with them every clock rail, sit below the sinks and
        the tail, and clocks rise on risers at the outer ends of the rows.
      - DRC and LVS of signoff/welsh_core.toml; the offset and SFDR rows on the new extraction.
+   * - E5
+     - The SFDR record was not converged: at tt it read 81.9 dB as it stood and 75.8 dB with the
+       step held to 0.05 ns, and reltol=1e-4 stopped at ff_cold. The settle deck's 5 ns step
+       hid part of the error too.
+     - serious
+     - A study of both decks over the step limit at the four corners (``make convergence``,
+       welsh/convergence.py), recorded in doc/runs/convergence-2026-12-24.md. The settle deck
+       keeps a 0.2 ns step, which showed that the hold had read 0.92 mV at ss_hot on the
+       earlier op-amp (doc/notes/hold-settling.md, fixed in the op-amp). At reltol=1e-3 the
+       SFDR ladder never agreed at tt, where the spurs are about 20 uV, so the SFDR ladder
+       climbs at reltol=1e-4. The sfdr bench runs one record a corner at the chosen setting
+       and then the model on it, and prints ``model_delta_db``; the model bench's own record
+       is gone.
+     - The recorded study, cited in the sfdr and settle decks; the sfdr, settling and
+       model_agreement rows on the chosen settings.
+   * - E7
+     - At ss_cold the full-scale SFDR was set by HD5 while HD3 at -6 dBFS was as large in
+       volts as at full scale: the linearity leaned on a cancellation in the input switch.
+     - moderate
+     - The input switch resized for a flat tracking delay, NMOS 280/0.4 um and PMOS 60/0.3 um
+       with half-size dummies (doc/notes/input-switch-size.md, seven recorded attempts). On the
+       extracted core at ss_cold HD3 now falls from 276 uV at full scale to 54 uV at -6 dBFS.
+       The full-scale SFDR at ss_cold stays near 65 dB, below the 66 dB that the review asked
+       to keep; the attempts are in the note.
+     - ``make sfdr-amplitude``, recorded in doc/runs/sfdr-amplitude-2026-12-24.md, and the
+       datasheet's SFDR against amplitude and input common mode.

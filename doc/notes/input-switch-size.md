@@ -110,3 +110,10 @@ the new switch, at the benches' own tolerances of that day. The settle deck at a
 limit then showed a settling failure at ss_hot that the earlier switch has too
 (doc/notes/hold-settling.md). The redrawn core passes DRC and LVS with the new switch
 (signoff/welsh_core.toml, 2026-12-24).
+
+## On the final core
+
+With the op-amp of commit adfd9e1 and the redrawn core extracted, the full-scale record at ss_cold
+reads 65.2 dB at every step limit from 0.2 to 0.025 ns (doc/runs/convergence-2026-12-24.md),
+with 275 uV of HD3 and 200 uV of HD5. The review's wish to keep 66 dB at the worst corner is
+not met; the seven attempts above are its record, and the locked row of 62 dB holds.
