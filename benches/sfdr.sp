@@ -4,11 +4,13 @@ WELSH SFDR and power, 64 held samples of a full-scale sine at bin 31
 * gmin stepping never converges on the macro's operating point, while source stepping and the
 * transient operating point after it do, so it is left out (figures alike to six digits, 8 to 17 s
 * less a run).
-* The truncation error is held at trtol=3 in place of 7. With 7 the record stopped at tt on a
-* timestep too small, and a smaller step limit moved the spurs by up to 9 dB; with 3 they agree
-* within 0.3 dB with reltol=1e-4 at 60% of its time (by hand at tt, 2026-12-23).
+* The record runs at reltol=1e-4 with the step held to 0.2 ns, the loosest step at which it and
+* the two tighter steps of the study (0.1 and 0.05 ns) agree within 0.5 dB of SFDR and 5 uV of
+* HD3, HD5 and HD7 at all four corners. At reltol=1e-3 no step limit of the study agreed at tt,
+* where the spurs are about 20 uV (doc/runs/convergence-2026-12-24.md). trtol=3 in place of 7,
+* with which an earlier record stopped at tt on a timestep too small.
 .option gminsteps=0 method=gear vntol=1e-6 abstol=1e-12
-.param reltol=1e-3 trtol=3 maxstep=5n
+.param reltol=1e-4 trtol=3 maxstep=0.2n
 .csparam reltol={reltol} trtol={trtol} maxstep={maxstep}
 
 .param fs=10e6 nrec=64 nbin=31 nwarm=4

@@ -48,12 +48,16 @@ class Study:
 
 
 # STUDIES
-# Only the step limit climbs the ladder, because it moved the SFDR record far more than reltol
-# did. The extras show reltol and trtol beside it.
+# Only the step limit climbs a ladder, because it moved the SFDR record far more than reltol did.
+# At reltol=1e-3 the spurs at tt, about 20 uV, still moved by 6.5 uV and 2.5 dB between step limits
+# of 0.1 and 0.025 ns on the core of commit adfd9e1, so no setting of that ladder could agree with
+# the next two. The SFDR ladder therefore climbs at reltol=1e-4, and the steps at reltol=1e-3 are
+# printed beside it, with trtol=1 at 5 ns.
 SFDR = Study(
     bench="sfdr_record",
-    ladder=[Setting("1e-3", "3", step) for step in ("5e-9", "2e-10", "1e-10", "5e-11", "2.5e-11", "1.25e-11")],
-    extra=[Setting("1e-4", "3", "5e-11"), Setting("1e-3", "1", "5e-9")],
+    ladder=[Setting("1e-4", "3", step) for step in ("5e-9", "2e-10", "1e-10", "5e-11", "2.5e-11")],
+    extra=[Setting("1e-3", "3", step) for step in ("5e-9", "2e-10", "1e-10", "5e-11", "2.5e-11")]
+    + [Setting("1e-3", "1", "5e-9")],
     first=["tt", "ss_cold"],
     tolerances={"sfdr_db": 0.5, "hd3_uv": 5, "hd5_uv": 5, "hd7_uv": 5},
     shown=["sfdr_db", "hd2_uv", "hd3_uv", "hd4_uv", "hd5_uv", "hd6_uv", "hd7_uv", "power_mw"],
