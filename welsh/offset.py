@@ -149,7 +149,10 @@ class NgspiceHolds:
             f"xbench {inputs} clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench",
             ".control",
             "save v(vdd) v(outp) v(outn) v(p2e)",
-            f"tran 0.2n {stop_ns}n 0 5n",
+            # With a 5 ns step limit the search of mismatch sample 3 at tt stopped on a timestep
+            # too small at a sampling edge (doc/notes/offset-timestep.md). 2 ns completes it in
+            # the same CPU time, and its other held values moved by at most 2 uV.
+            f"tran 0.2n {stop_ns}n 0 2n",
             "let outd = v(outp) - v(outn)",
             *measures,
             ".endc",
