@@ -71,7 +71,7 @@ sfdr-amplitude: extracted
 
 # Outside CI: the trim case near the end of the range at the four corners, about 1 CPU-minute each.
 offset-end: extracted
-	signoff sim runs/offset_end.toml offset_end --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/offset-end
+	signoff sim runs/offset_end.toml offset_end --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/offset-end
 
 # Outside CI: the tolerance study of the sfdr and settle benches, at most three runs at once. It
 # must be repeated whenever the core is redrawn, because the deck's settings rest on it.

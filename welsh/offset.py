@@ -140,7 +140,10 @@ class NgspiceHolds:
             # gmin stepping never converges on this bench and cost about 17 s a run before source
             # stepping and the transient operating point, which do; the held values came out the
             # same to every printed digit without it.
-            ".option gminsteps=0 method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12",
+            # Trapezoidal integration: gear stopped on a timestep too small at a sampling edge on
+            # two mismatch samples, and trap completes both in two thirds of the time, within 7 uV
+            # of a reference at reltol=1e-4 and a 0.5 ns step (doc/notes/offset-timestep.md).
+            ".option gminsteps=0 method=trap reltol=1e-3 vntol=1e-6 abstol=1e-12",
             f"vdd vdd 0 {self.vdd}",
             f"vddb vddb 0 {self.vdd}",
             "vcm vcms 0 0.6",
@@ -149,9 +152,8 @@ class NgspiceHolds:
             f"xbench {inputs} clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench",
             ".control",
             "save v(vdd) v(outp) v(outn) v(p2e)",
-            # With a 5 ns step limit the search of mismatch sample 3 at tt stopped on a timestep
-            # too small at a sampling edge (doc/notes/offset-timestep.md). 2 ns completes it in
-            # the same CPU time, and its other held values moved by at most 2 uV.
+            # A 5 ns step limit leaves trap 21 uV off the reference on one read; 2 ns keeps it
+            # within 7 uV (doc/notes/offset-timestep.md).
             f"tran 0.2n {stop_ns}n 0 2n",
             "let outd = v(outp) - v(outn)",
             *measures,
