@@ -45,43 +45,45 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 ## Results
 
-Figures from the sign-off run recorded in doc/runs/signoff-2026-12-23-model.md (`bash .ci/run`
-on clean clones of commits eedf3f3 and 7b2ddc0, with an empty HOME). The transistor figures are the same as
-in the run before it on commit 56c6735 (doc/runs/signoff-2026-12-23-merged.md). The datasheet,
-doc/datasheet.md, gives each figure at every corner. Every row was judged at the four locked
-corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from the
-drawn layout (capacitance only, each device's parallel fingers merged into one instance) and the
-clock generator and bias as schematic, with a 20-sample mismatch run for the offset. signoff's
-own table labels these rows "met on the schematic" because the clock generator and bias are not
-drawn. A schematic run of the same circuit at the four corners was not made, so no schematic
-column is given.
+Figures from the sign-off run recorded in doc/runs/signoff-2026-12-24.md (`bash .ci/run` on a
+clean clone of commit 3f7f9e9 with an empty HOME). The datasheet, doc/datasheet.md, gives each
+figure at every corner. Every row was judged at the four locked corners (tt, ss_hot, ss_cold,
+ff_cold) on welsh_sha with the core extracted by Magic from the drawn layout (capacitance only,
+each device's parallel fingers merged into one instance) and the clock generator and bias as
+schematic, with a 20-sample mismatch run for the offset. signoff's own table labels these rows
+"met on the schematic" because the clock generator and bias are not drawn. A schematic run of the
+same circuit at the four corners was not made, so no schematic column is given. The SFDR and
+settle decks run at the tolerances that their convergence study chose
+(doc/runs/convergence-2026-12-24.md).
 
 | Row | Limit | Extracted core, worst | Corner |
 |---|---|---|---|
-| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 67.7 dB (81.9 dB at tt) | ss_cold |
-| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.31 mV | ss_hot |
-| Output noise, estimated from .noise of both phases | at most 250 uV | 214 uV | ss_hot |
-| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.20 mV | ss_hot |
-| Offset before trim, 20 mismatch samples | printed | 0.003 to 0.48 mV | |
-| Trim range at the input | at least 3.0 mV | 5.2 mV | ff_cold |
-| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 94.1, 77.2, 55.3 degrees | |
+| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 65.2 dB (88.4 dB at tt) | ss_cold |
+| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.117 mV | ss_hot |
+| Output noise, estimated from .noise of both phases | at most 250 uV | 232 uV | ff_cold |
+| Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.209 mV | ss_hot |
+| Offset before trim, 20 mismatch samples | printed | 0.301 mV | ff_cold |
+| Trim range at the input | at least 3.0 mV | 3.56 mV | ff_cold |
+| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 102.2, 59.1, 56.5 degrees | |
 | Power-up from zero supply | at most 5 us | 0.30 us | every corner |
-| Power | at most 3.0 mW | 1.97 mW | tt |
-| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.07 mV, 0.33 mV | tt, ss_hot |
-| Staircase gain (own row) | 0.995 to 1.005 | 0.9973 | ss_hot |
-| Output common mode at full scale (own rows) | at most 10 mV | 4.2 mV in sample, 7.7 mV in hold | ss_hot |
+| Power | at most 3.0 mW | 2.62 mW | tt |
+| Staircase INL | 0.25 mV at tt, 0.49 mV | 0.18 mV, 0.18 mV | tt |
+| Staircase gain (own row) | 0.995 to 1.005 | 0.9964 | tt |
+| Output common mode at full scale (own rows) | at most 10 mV | 4.9 mV in sample, 5.8 mV in hold | ff_cold, ss_hot |
 | Input-pair tail voltage in sample (own row) | at least 0.1 V | 0.147 V | ss_cold |
-| Hold phase margin of the extracted core alone | at least 55 degrees | met (signoff/welsh_core.toml) | |
-| Model SFDR against the transistors' | at most 2 dB | 0.9 to 8.2 dB, not met | ff_cold |
-| Model SNDR with noise, 4096 samples (stretch) | at least 59 dB | 63.0 dB | ss_hot |
+| P/N wiring capacitance balance (own row) | at most 3% | 2.04% (SUMP/SUMN) | |
+| Model SFDR against the transistors', same record | at most 2 dB | 1.36 dB | ff_cold |
+| Model SNDR with noise, 4096 samples (stretch) | at least 59 dB | 62.5 dB | ss_hot |
+| Trim program on the model with noise finds the noiseless code (own row) | code error 0 | 1, not met | ff_cold |
 
-At tt the search chose code -1 for 5 of the 20 mismatch samples and code 0 for the rest, because
-the untrimmed offset at tt stays within about one trim step. Where it chose code 0, the
-offset after trim is the offset before trim at that corner. The own rows offset_known_trimmed,
-offset_known_codes and offset_known_dnl exercise the trim further. They put 3 mV and then -3 mV on
-the input pins, which offset storage keeps as signal, so the search at tt chooses codes near +8
-and -8 on ten mismatch samples and applies them at every corner. Their figures and a case at 5 mV
-near the end of the trim range are in doc/runs/offset-known-2026-12-23.md.
+The trim program on the model picks code 12 at ff_cold where the noiseless model picks 13: the
+two codes leave 136 and -101 uV, and the 32-hold means of the noisy model cannot tell them apart.
+The row is open in signoff/pending. The own rows offset_known_trimmed, offset_known_codes and
+offset_known_dnl put 3 mV and then -3 mV on the input pins, which offset storage keeps as
+signal, so the search at tt chooses codes +11 to +13 and -11 or -12 on ten mismatch samples and
+applies them at every corner, where they leave at most 0.689 mV (ss_hot); their figures are in
+the run record. The case at 5 mV near the end of
+the trim range is a make target outside CI (doc/runs/offset-end-2026-12-24.md).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench adds the noise of the charge frozen in sample to the hold-phase
@@ -89,9 +91,28 @@ output noise, both from .noise with static phases. The summing-node capacitance 
 charge needs is measured on the extracted netlist. The clock generator rows (non-overlap, early
 phase, P2E advance, hold time, edges) and the CMFB sensing row pass at every corner as well.
 
-The drawn core is 454 x 466 um. signoff/welsh_core.toml passes the kit's DRC, LVS and its
-one row (the hold-phase loop margin of the extracted core), and its planted layout fault is
-caught. The layout picture doc/layout.png is made by `make doc/layout.png`.
+### The drawn core, first and redrawn
+
+signoff/welsh_core.toml passes the kit's DRC with zero errors, LVS, its core loop, supply-drop
+and area rows, and its planted layout fault is caught (run of commit 3f7f9e9). The first core's
+figures are from the design review of the drawn core (doc/design_review.rst, cases E1 to E3),
+read from its extraction before the wiring bench existed; the redrawn core's from the wiring and
+supply benches of the sign-off run.
+
+| Figure | First core | Redrawn core |
+|---|---|---|
+| Size | 453.8 x 466.3 um, 211,600 um2 | 276.2 x 257.8 um, 71,199 um2 |
+| Supply drop at tt, below VDD and above VSS | 59.7 and 48.6 mV | 2.75 and 2.56 mV |
+| OUTP / OUTN wiring | 138 / 239 fF | 84.0 / 84.4 fF |
+| C2 plates AP / AN | 137 / 171 fF | 189.0 / 188.6 fF |
+| Summing nodes SUMP / SUMN | 49.6 / 55.0 fF | 87.2 / 85.4 fF |
+| Inputs INP / INN | 48 / 68 fF | 47.2 / 47.2 fF |
+| Op-amp outputs OAP / OAN | 195 / 293 fF | 659.5 / 659.9 fF |
+| Worst P/N pair | 54% (OUTP/OUTN) | 2.04% (SUMP/SUMN) |
+
+The two columns need not count the same shapes: the first is the review's sum over the first
+extraction, the second the wiring bench's. The layout picture doc/layout.png is made by
+`make doc/layout.png`.
 
 ## Use
 
@@ -110,12 +131,16 @@ build/model/welsh_sha_tb, described in the design note "Real-number model"), the
 `signoff sim runs/powerup.toml powerup --corner tt_ramp_100us` are the runs outside CI, and
 `make doc/layout.png` redraws the layout picture in doc/ from the GDS. `make plots RECORD=...` redraws the datasheet's plots from the last sign-off run (it needs matplotlib). `make trim32` runs the
 production trim program with its 32-hold average at tt (doc/runs/trim32-2026-12-23.md).
+`make convergence` repeats the tolerance study of the sfdr and settle decks
+(doc/runs/convergence-2026-12-24.md), `make sfdr-amplitude` the SFDR against amplitude and input
+common mode (doc/runs/sfdr-amplitude-2026-12-24.md), and `make offset-end` the trim case near
+the end of the range (doc/runs/offset-end-2026-12-24.md).
 
 ## Sign-off
 
-The whole CI run (`.ci/run`, which calls `make test`) took 19 minutes on 8 cores and 139
-CPU-minutes on an idle machine on commit 7b1a2ff (doc/runs/signoff-2026-12-23-model.md), against
-a budget of about 150 CPU-minutes.
+The whole CI run (`.ci/run`, which calls `make test`) took 20 minutes on 8 cores and 145
+CPU-minutes on an idle machine on commit 3f7f9e9 (doc/runs/signoff-2026-12-24.md), against a
+budget of about 150 CPU-minutes.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, which judges the
 benches against the locked rows of the specification, and KLayout with the PDK's PCells for the
@@ -134,5 +159,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | tests | Unit tests, their inputs (tests/cases) and planted faults (tests/faults) |
 | layout | klayout.db script that draws welsh_core, and the script of its picture |
 | signoff | Sign-off configurations of the macro (welsh) and the drawn core (welsh_core), the locked limits and the list of open items |
-| runs | Configurations of the runs outside CI (crossings, slow power-up, 32-hold trim) |
+| runs | Configurations of the runs outside CI (crossings, slow power-up, 32-hold trim, convergence study, SFDR against amplitude, trim near the end of the range) |
 | doc | Datasheet and its plots, design review, design notes and records of runs |

@@ -52,71 +52,101 @@ and the held output is valid at that falling edge.
 
 | Interval | Minimum | Maximum | Corner of the minimum |
 |---|---|---|---|
-| p1e falling to p1 falling (bottom-plate sampling) | 0.43 ns | 0.75 ns | ff_cold |
-| p1 falling to p2 rising | 0.60 ns | 1.09 ns | ff_cold |
+| p1e falling to p1 falling (bottom-plate sampling) | 0.49 ns | 0.81 ns | ff_cold |
+| p1 falling to p2 rising | 0.61 ns | 1.11 ns | ff_cold |
 | p2 falling to p1e rising | 0.59 ns | 1.04 ns | ff_cold |
-| P2E falling to p2 falling | 0.43 ns | 0.76 ns | ff_cold |
-| p2 high (hold time for settling) | 48.9 ns | 49.4 ns | ss_hot |
-| 10 to 90% edge at any switch gate | 0.10 ns | 0.15 ns | |
+| P2E falling to p2 falling | 0.40 ns | 0.71 ns | ff_cold |
+| p2 high (hold time for settling) | 48.8 ns | 49.3 ns | ss_hot |
+| 10 to 90% edge at any switch gate | 0.20 ns | 0.28 ns | ff_cold |
 
 ## Electrical characteristics
 
-Every figure below comes from the sign-off run of commit eedf3f3 (doc/runs/signoff-2026-12-23-model.md)
+Every figure below comes from the sign-off run of commit 3f7f9e9 (doc/runs/signoff-2026-12-24.md)
 at the four corners tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, 0 C) and ff_cold
 (1.26 V, 0 C), on welsh_sha with welsh_core extracted from its layout (capacitance only) and the
-clock generator and bias as schematic. The source column says extracted for those runs, and
-model for figures of the real-number model. The noise is an estimate from .noise of the two
-phases, because ngspice has no periodic noise analysis.
+clock generator and bias as schematic, unless the source column names another run. The source
+column says extracted for those runs, and model for figures of the real-number model. The noise
+is an estimate from .noise of the two phases, because ngspice has no periodic noise analysis.
+The SFDR record runs at reltol=1e-4 with a 0.2 ns step limit and the settle deck at a 0.2 ns
+step limit, the settings of their convergence study (doc/runs/convergence-2026-12-24.md).
 
 | Parameter | Condition | Minimum | Typical (tt) | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| SFDR | full scale, 64 samples, 4.84 MHz | 67.7 (ss_cold) | 81.9 | 81.9 | dB | extracted |
-| Hold settling error | 0.8 V differential step | | 0.040 | 0.31 (ss_hot) | mV | extracted |
-| Output noise | rms differential | | 209 | 214 (ss_hot) | uV | extracted, estimate |
-| Offset before trim | 20 mismatch samples | 0.003 | | 0.48 (ff_cold) | mV | extracted |
-| Offset after trim | code chosen at tt, 20 samples | | 0.14 | 0.20 (ss_hot) | mV | extracted |
-| Trim range at the input | smaller direction | 5.2 (ff_cold) | 5.6 | 6.6 (ss_hot) | mV | extracted |
-| Trim step at the input | | 347 (ff_cold) | 375 | 441 (ss_hot) | uV | extracted |
-| Gain | staircase fit | 0.9973 (ss_hot) | 0.9977 | 0.9980 (ss_cold) | | extracted |
-| INL | 17-step staircase | | 0.072 | 0.33 (ss_hot) | mV | extracted |
-| Phase margin in hold | | 94.0 (ff_cold) | 95.4 | 100.4 | deg | extracted |
-| Phase margin in sample | unity feedback | 77.2 (ss_cold) | 85.8 | 87.3 | deg | extracted |
-| Common-mode loop margin | hold | 55.3 (ff_cold) | 59.8 | 64.7 | deg | extracted |
-| Output common mode | full-scale hold, from VCM | | 5.0 | 7.7 (ss_hot) | mV | extracted |
+| SFDR | full scale, 64 samples, 4.84 MHz | 65.2 (ss_cold) | 88.4 | 88.4 | dB | extracted |
+| Hold settling error | 0.8 V differential step | | 0.023 | 0.117 (ss_hot) | mV | extracted |
+| Output noise | rms differential | | 225 | 232 (ff_cold) | uV | extracted, estimate |
+| Offset after trim | largest of 20 mismatch samples, code chosen at tt | | 0.130 | 0.209 (ss_hot) | mV | extracted |
+| Offset before trim | largest of 20 mismatch samples | | 0.200 | 0.301 (ff_cold) | mV | extracted |
+| Trim range at the input | smaller direction | 3.56 (ff_cold) | 3.82 | 4.47 (ss_hot) | mV | extracted |
+| Trim step at the input | | 237 (ff_cold) | 254 | 297 (ss_hot) | uV | extracted, doc/runs/offset-end-2026-12-24.md |
+| Gain | staircase fit | 0.9964 (tt) | 0.9964 | 0.9967 (ss_cold) | | extracted |
+| INL | 17-step staircase | | 0.18 | 0.18 (tt) | mV | extracted |
+| Phase margin in hold | | 102.2 (ff_cold) | 104.0 | 108.8 | deg | extracted |
+| Phase margin in sample | unity feedback | 59.1 (ss_cold) | 70.9 | 73.1 | deg | extracted |
+| Common-mode loop margin | hold | 56.5 (ff_cold) | 60.2 | 64.4 | deg | extracted |
+| Output common mode | full-scale hold, from VCM | | 3.0 | 5.8 (ss_hot) | mV | extracted |
 | Power-up | supply from 0 V in 2 us, or held nodes at 0 V | | 0.30 | 0.30 | us | extracted |
-| Power | | 1.81 (ss_cold) | 1.97 | 2.12 (ff_cold) | mW | extracted |
-| Model SFDR | same record, noise off | 68.6 (ss_cold) | 74.7 | 89.1 (ff_cold) | dB | model |
-| Model SNDR | 4096 samples, noise on, ss_hot | | | 63.0 | dB | model |
+| Power | during the SFDR record | 2.40 (ss_cold) | 2.62 | 2.82 (ff_cold) | mW | extracted |
+| Model SFDR | same record, noise off | 65.5 (ss_cold) | 87.2 | 87.2 | dB | model |
+| Model SFDR against the transistors' | same record | 0.29 (ss_cold) | 1.19 | 1.36 (ff_cold) | dB | model and extracted |
+| Model SNDR | 4096 samples, noise on, ss_hot | | | 62.5 | dB | model |
 
-The model's SFDR is 0.9 to 8.2 dB away from the transistors' at the same corner, against the
-2 dB that its agreement row allows. That row is open (doc/notes/model-agreement.md), so the
-model is not yet a stand-in for the transistors in linearity.
+The model runs on the sfdr bench's own record at each corner, from block simulations of the same
+netlist in the same run, and comes within 1.4 dB of the transistors' SFDR at every corner, inside
+the 2 dB of its agreement row.
 
-With a 100 us supply ramp at tt the held output was within 1 mV of its final value 7.3 us before
-the supply reached 90% (doc/runs/powerup-100us-2026-12-23.md).
+### SFDR against amplitude and input common mode
+
+From `make sfdr-amplitude` on the extracted core of commit adfd9e1, whose circuit is that of the
+sign-off run, at reltol=1e-3 and a 0.05 ns step limit (doc/runs/sfdr-amplitude-2026-12-24.md).
+At ss_cold these tolerances read within 0.1 dB of the sign-off setting; at tt, where the spurs
+are about 20 uV, within about 2 dB. The full-scale figures at 0.6 V at ss_hot and ff_cold are the
+convergence study's, at the sign-off setting.
+
+| Input | Common mode | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 0 dBFS | 0.60 V | 86.7 dB | 68.7 dB | 65.2 dB | 77.6 dB |
+| -6 dBFS | 0.60 V | 92.5 dB | | 73.4 dB | |
+| -20 dBFS | 0.60 V | 115.5 dB | | 105.9 dB | |
+| 0 dBFS | 0.50 V | 87.6 dB | | 65.2 dB | |
+| 0 dBFS | 0.55 V | 86.0 dB | 69.4 dB | 63.1 dB | 78.5 dB |
+| 0 dBFS | 0.65 V | 82.7 dB | 70.9 dB | 65.5 dB | 77.8 dB |
+| 0 dBFS | 0.70 V | 75.5 dB | | 59.0 dB | |
+
+The SFDR row (62 dB) holds at every corner for an input common mode of 0.55 to 0.65 V, the range
+run at all four corners. At 0.70 V it fails at ss_cold. At ss_cold HD3 falls from 276 uV at full
+scale to 54 uV at -6 dBFS and 0.25 uV at -20 dBFS.
+
+With the op-amp before commit adfd9e1 and a 100 us supply ramp at tt, the held output was within
+1 mV of its final value 7.3 us before the supply reached 90% (doc/runs/powerup-100us-2026-12-23.md).
+That run has not been repeated with the present op-amp.
 
 ## Trim
 
 The trim code is two's complement on TRIM4 to TRIM0 (TRIM4 the sign), from -16 to +15, and the
-pins are static. One code moves the output by about -375 uV at tt, so a positive code takes out a
-positive offset. The step follows temperature more than process, from 347 uV at ff_cold to
-441 uV at ss_hot, so a code chosen at tt and 27 C leaves up to about a fifth of its own shift at
-the hot corner.
+pins are static. One code moves the output by about -255 uV at tt, so a positive code takes out a
+positive offset. The step follows temperature more than process, from 237 uV at ss_cold and
+ff_cold to 297 uV at ss_hot (doc/runs/offset-end-2026-12-24.md, commit adfd9e1), so a code chosen
+at tt and 27 C leaves up to about a sixth of its own shift at the hot corner.
 
-The production trim program (welsh/trim.py) holds a zero input, averages 32 held samples per
-code, reads codes 0, +15 and -16, interpolates the code where the offset crosses zero and reads
-its neighbours, then reports the code of least offset. On the transistors at tt with 32 holds a
-code, the averages of each code spread by at most 4 uV (doc/runs/trim32-2026-12-23.md). With 3 mV
-and then -3 mV at the input, the search at tt chose codes 8 and -8 (or -9) on every one of ten
-mismatch samples (doc/runs/offset-known-2026-12-23.md).
+The production trim program (welsh/trim.py) holds a zero input, reads codes 0, +15 and -16,
+interpolates the code where the offset crosses zero and reads its neighbours, then reports the
+code of least offset; on the tester it averages 32 held samples per code. Over 20 mismatch
+samples the offset before trim is 0.30 mV at most, so the search at tt chose code 0 on 64 of the
+80 corner runs, -1 on 12 and +1 on 4. With 3 mV and then -3 mV at the input, which offset storage
+keeps as signal, it chose codes +11 to +13 and -11 or -12 on each of ten mismatch samples, and
+those codes left at most 0.689 mV at any corner (ss_hot). Both are from the sign-off run of
+commit 3f7f9e9 (doc/runs/signoff-2026-12-24.md). The 32-hold run of the program on the
+transistors (doc/runs/trim32-2026-12-23.md, averages of each code within 4 uV) was made with the
+op-amp before commit adfd9e1 and has not been repeated.
 
 | Code | Held output at zero input, tt, mismatch sample 1 |
 |---|---|
-| -16 | 5.904 mV |
-| -1 | 0.235 mV |
-| 0 | -0.053 mV |
-| +1 | -0.441 mV |
-| +15 | -5.742 mV |
+| -16 | 4.081 mV |
+| -1 | 0.175 mV |
+| 0 | -0.072 mV |
+| +1 | -0.332 mV |
+| +15 | -3.976 mV |
 
 ## Connecting the macro
 
@@ -132,11 +162,18 @@ mismatch samples (doc/runs/offset-known-2026-12-23.md).
 
 ## Layout
 
-The drawn core welsh_core is 453.8 by 466.3 um, drawn by layout/welsh_core.py with the kit's
-PCells and standard cells. Its input pair is a common-centroid quad with dummies, each side's C1
-and C2 units are interleaved inside a ring of dummy units, and every port is labelled on metal
-in the top cell. signoff/welsh_core.toml passes the kit's DRC with zero errors, LVS and its hold
-margin row on the extracted core. The clock generator and bias are not drawn yet.
+The drawn core welsh_core is 276.2 by 257.8 um (71,199 um2; the first drawn core was 453.8 by
+466.3 um), drawn by layout/welsh_core.py with the kit's PCells and standard cells about one
+vertical mirror axis. Every row is its left half, a centre and the mirror image of the left half
+with each device's partner; matched devices are common-centroid quads in two rows, the input pair
+with dummies in a p+ ring tied to VSS. The 6 x 6 sampling array of C1 and C2 units sits in a ring
+of dummy units over the switch rows beside the input pair, and the Miller and output capacitors
+lie side by side about the axis over the PMOS rows. A Metal4 shield of supply strips covers the
+rows and ends on a ring of Metal5 and TopMetal1 whose ports sit at the middle of its lower side.
+signoff/welsh_core.toml passes the kit's DRC with zero errors, LVS, the hold margin of the
+extracted core, a supply drop of 2.75 mV below VDD and 2.56 mV above VSS at tt on a resistance
+extraction, and the area goal; the P/N pairs of the extraction differ by at most 2.04% in wiring
+capacitance (SUMP/SUMN). The clock generator and bias are not drawn yet.
 
 ![layout](layout.png)
 

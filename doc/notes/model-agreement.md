@@ -75,3 +75,16 @@ eedf3f3 (doc/runs/signoff-2026-12-23-model.md) it read 7.3, 5.5, 0.9 and 8.2 dB 
 ss_cold and ff_cold, and the row stays in signoff/pending. The next step is a characterisation in
 which the input reaches each level as the sine does, moving, and a sample-phase term for the
 error that the summing node and the C2 plate carry at the sampling instant.
+
+## On the converged record
+
+From commit 74d4845 the sfdr bench runs the transistor record at the setting of its convergence
+study (reltol=1e-4, 0.2 ns step, doc/runs/convergence-2026-12-24.md) and then the model on the
+same record, with parameters from block simulations of the same netlist. On the redrawn core with
+the op-amp of commit adfd9e1 the model came within 1.19, 1.00, 0.29 and 1.36 dB of the
+transistors at tt, ss_hot, ss_cold and ff_cold (CI runs of commits 74d4845 and 3f7f9e9,
+doc/runs/signoff-2026-12-24.md), inside the row's 2 dB.
+The model itself did not change. Both the transistor record, now converged, and the op-amp
+changed since the attempts above, so this run does not tell how much of the earlier gap each
+made. The model's tracking term is still a lag
+through a constant capacitance (review case E6), which the model issue takes up.
