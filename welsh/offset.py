@@ -152,8 +152,8 @@ class NgspiceHolds:
             f"xbench {inputs} clks trim4 trim3 trim2 trim1 trim0 outp outn p2e vdd vddb vcms welsh_bench",
             ".control",
             "save v(vdd) v(outp) v(outn) v(p2e)",
-            # A 5 ns step limit leaves trap 21 uV off the reference on one read; 2 ns keeps it
-            # within 7 uV (doc/notes/offset-timestep.md).
+            # With a 5 ns step limit trap moved one read by 21 uV from its 2 ns value; at 2 ns it
+            # stays within 7 uV of the reference (doc/notes/offset-timestep.md).
             f"tran 0.2n {stop_ns}n 0 2n",
             "let outd = v(outp) - v(outn)",
             *measures,

@@ -60,3 +60,13 @@ Attempts 2 and 3. signoff/welsh_core.toml still simulates Magic's own netlist fo
 the drawn core is judged once on each. The whole CI run on commit 56c6735 took 82 CPU-minutes
 (doc/runs/signoff-2026-12-23-merged.md), where the SFDR record also needed a tighter truncation
 error after a timestep failure at tt on the merged netlist.
+
+## The converged SFDR record, 2026-12-24
+
+With the SFDR record at its converged setting (reltol=1e-4, 0.2 ns) the whole CI run took 154
+CPU-minutes on commit 74d4845 and 160 on commit af9081f, over the budget of about 150; the sfdr
+bench alone took about 3,400 s summed. Cause: the record's cost, which the convergence study
+sets, together with the 120 offset searches (about 3,800 s). Fix: the offset decks moved to
+trapezoidal integration for their timestep failure (doc/notes/offset-timestep.md), which took
+about a quarter off the offset benches; the run on commit 3f7f9e9 took 145 CPU-minutes
+(doc/runs/signoff-2026-12-24.md). No row, corner or sample was cut.

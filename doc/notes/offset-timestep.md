@@ -57,3 +57,7 @@ the codes 237 to 297 uV apart, so neither matters to them. Trap completes both d
 stopped on, and the search decks take about two thirds of gear's time. Whether it completes
 every sample is shown only by the CI run that follows; its record is
 doc/runs/signoff-2026-12-24.md.
+
+Like the first fix, this applies to every deck that welsh/offset.py writes, so `make trim32` and
+`make offset-end` now run with trap too; their records (doc/runs/trim32-2026-12-23.md,
+doc/runs/offset-end-2026-12-24.md) were made with gear and have not been repeated.
