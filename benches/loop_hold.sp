@@ -55,7 +55,7 @@ let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 alter vprp acmag = 0
 alter vprn acmag = 0
 alter iprp acmag = 0.5
-alter iprn acmag = 0.5
+alter iprn acmag = -0.5
 ac dec 10 1k 10G
 let iload = -(i(vprp) - i(vprn))
 let ti = -(iload - 1) / iload
@@ -77,7 +77,7 @@ let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 alter vprp acmag = 0
 alter vprn acmag = 0
 alter iprp acmag = 0.5
-alter iprn acmag = 0.5
+alter iprn acmag = -0.5
 ac lin 46 $low $high
 let iload = -(i(vprp) - i(vprn))
 let ti = -(iload - 1) / iload

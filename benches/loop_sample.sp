@@ -46,7 +46,7 @@ let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
 alter vprp acmag = 0
 alter vprn acmag = 0
 alter iprp acmag = 0.5
-alter iprn acmag = 0.5
+alter iprn acmag = -0.5
 ac dec 40 1k 10G
 let iload = -(i(vprp) - i(vprn))
 let ti = -(iload - 1) / iload

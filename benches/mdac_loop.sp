@@ -76,7 +76,7 @@ meas ac cf_mid find cunit at=1e6
 alter vprp acmag = 0
 alter vprn acmag = 0
 alter iprp acmag = 0.5
-alter iprn acmag = 0.5
+alter iprn acmag = -0.5
 ac dec 10 1k 10G
 let iload = -(i(vprp) - i(vprn))
 let ti = -(iload - 1) / iload
@@ -98,7 +98,7 @@ let tv = -(v(oap) - v(oan)) / (v(resp) - v(resn))
 alter vprp acmag = 0
 alter vprn acmag = 0
 alter iprp acmag = 0.5
-alter iprn acmag = 0.5
+alter iprn acmag = -0.5
 ac lin 46 $low $high
 let iload = -(i(vprp) - i(vprn))
 let ti = -(iload - 1) / iload

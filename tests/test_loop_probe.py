@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,7 @@ from welsh.ngspice import figures, run
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 KNOWN = CASES / "loop_known.spice"
+COMMON_MODE = CASES / "loop_current_common_mode.patch"
 DECKS = ["loop_hold", "loop_sample", "mdac_loop"]
 PROBES = ["vprp", "vprn", "iprp", "iprn"]
 SCALE = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "p": 1e-12}
@@ -79,3 +82,15 @@ def test_deck_reads_the_known_margin(tmp_path, name):
     loop, _ = known_margins()
     assert read_margin(tmp_path, ROOT / "benches" / f"{name}.sp") == pytest.approx(loop, abs=0.5)
 
+
+# The planted patch puts the injected current back in common mode on a copy of the decks, and
+# the margin then read is the voltage ratio's.
+@pytest.mark.parametrize("name", DECKS)
+def test_common_mode_current_is_caught(tmp_path, name):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    subprocess.run(["git", "apply", str(COMMON_MODE)], cwd=copy, check=True)
+    loop, voltage_ratio = known_margins()
+    read = read_margin(tmp_path / "run", copy / "benches" / f"{name}.sp")
+    assert read != pytest.approx(loop, abs=0.5)
+    assert read == pytest.approx(voltage_ratio, abs=0.5)
