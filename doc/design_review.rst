@@ -240,6 +240,12 @@ ran the SFDR deck with tighter tolerances. The core was redrawn about one mirror
        to keep; the attempts are in the note.
      - ``make sfdr-amplitude``, recorded in doc/runs/sfdr-amplitude-2026-12-24.md, and the
        datasheet's SFDR against amplitude and input common mode.
+   * - E8
+     - The loop decks injected the probe current in common mode, so each differential margin
+       was the voltage ratio's, 4 to 13 degrees high (found after the sign-off runs).
+     - moderate
+     - Current injected in antiphase.
+     - tests/test_loop_probe.py, a loop of known margin.
 
 Review of the plan for the MDAC stage
 -------------------------------------
@@ -308,5 +314,5 @@ below come from the sign-off run recorded in doc/runs/signoff-2026-12-24-mdac.md
      - welsh_mdac_core brings the op-amp outputs OAP and OAN out beside RESP and RESN, joined in
        welsh_mdac. The loop decks force amplify and D = +1 and print the state that defines
        the operating point: a feedback factor of 0.331 at tt, not 0.64.
-     - ``mdac_phase_margin`` (99.3 deg worst) and the own row ``mdac_cm_margin``
+     - ``mdac_phase_margin`` (94.6 deg worst) and the own row ``mdac_cm_margin``
        (65.7 deg worst).

@@ -47,11 +47,12 @@ valid, and S_flip still holds the op-amp in feedback until p2 falls after it.
 
 Figures from the sign-off run recorded in doc/runs/signoff-2026-12-24.md (`bash .ci/run` on a
 clean clone of commit 3f7f9e9 with an empty HOME), and for the model from the run of commit
-e29e299 (doc/runs/signoff-2026-12-24-model.md), whose transistor figures are the same. The datasheet, doc/datasheet.md, gives each
-figure at every corner. Every row was judged at the four locked corners (tt, ss_hot, ss_cold,
-ff_cold) on welsh_sha with the core extracted by Magic from the drawn layout (capacitance only,
-each device's parallel fingers merged into one instance) and the clock generator and bias as
-schematic, with a 20-sample mismatch run for the offset. signoff's own table labels these rows
+e29e299 (doc/runs/signoff-2026-12-24-model.md), whose transistor figures are the same. The hold
+and sample margins come from the loop run of commit 0c40749 (doc/runs/loop-2026-12-25.md). The
+datasheet, doc/datasheet.md, gives each figure at every corner. Every row was judged at the four
+locked corners (tt, ss_hot, ss_cold, ff_cold) on welsh_sha with the core extracted by Magic from
+the drawn layout (capacitance only, each device's parallel fingers merged into one instance) and
+the clock generator and bias as schematic, with a 20-sample mismatch run for the offset. signoff's own table labels these rows
 "met on the schematic" because the clock generator and bias are not drawn. A schematic run of the
 same circuit at the four corners was not made, so no schematic column is given. The SFDR and
 settle decks run at the tolerances that their convergence study chose
@@ -65,7 +66,7 @@ settle decks run at the tolerances that their convergence study chose
 | Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.209 mV | ss_hot |
 | Offset before trim, 20 mismatch samples | printed | 0.301 mV | ff_cold |
 | Trim range at the input | at least 3.0 mV | 3.56 mV | ff_cold |
-| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 102.2, 59.1, 56.5 degrees | |
+| Phase margin in hold, sample and common mode | 55, 45, 45 degrees | 92.5, 52.6, 56.5 degrees | ff_cold, ss_cold, ff_cold |
 | Power-up from zero supply | at most 5 us | 0.30 us | every corner |
 | Power | at most 3.0 mW | 2.62 mW | tt |
 | Staircase INL | 0.25 mV at tt, 0.49 mV | 0.18 mV, 0.18 mV | tt |
@@ -98,7 +99,8 @@ phase, P2E advance, hold time, edges) and the CMFB sensing row pass at every cor
 
 Figures from the run of commit bdef85c (doc/runs/signoff-2026-12-24-mdac.md), WELSH's core as
 extracted and the stage as schematic with its decision logic as the routed netlist in the kit's
-standard cells. `signoff run signoff/welsh_mdac.toml` ended SIGNOFF PASS. The residue error is read
+standard cells. `signoff run signoff/welsh_mdac.toml` ended SIGNOFF PASS. The amplify margin comes
+from the loop run of commit 0c40749 (doc/runs/loop-2026-12-25.md). The residue error is read
 at the cheapest tolerances that completed at all four corners, not at converged ones
 (signoff/pending, mdac_convergence).
 
@@ -107,7 +109,7 @@ at the cheapest tolerances that completed at all four corners, not at converged 
 | Residue error over the staircase, referred to the input | 0.25 mV at tt, 0.49 mV | 0.0818 mV, 0.1077 mV | tt, ss_hot |
 | Decisions at plus and minus 0.065 and 0.185 V off the ideal rule (own row) | 0 | 0 | every corner |
 | Start-up from the supply at 90% (own row) | at most 5 us | 0.147 us | every corner |
-| Phase margin in amplify | at least 55 deg | 99.3 deg | ff_cold |
+| Phase margin in amplify | at least 55 deg | 94.6 deg | ff_cold |
 | Common-mode margin in amplify (own row) | at least 45 deg | 65.7 deg | ff_cold |
 | Late sampling phase to amplify (own row) | 0.4 to 1.5 ns | 0.458 to 0.818 ns | ff_cold, ss_hot |
 | Logic bench failures, unknown outputs after reset, flow violations | 0 | 0, 0, 0 | |

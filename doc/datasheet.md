@@ -81,8 +81,8 @@ step limit, the settings of their convergence study (doc/runs/convergence-2026-1
 | Trim step at the input | | 237 (ff_cold) | 254 | 297 (ss_hot) | uV | extracted, doc/runs/offset-end-2026-12-24.md |
 | Gain | staircase fit | 0.9964 (tt) | 0.9964 | 0.9967 (ss_cold) | | extracted |
 | INL | 17-step staircase | | 0.18 | 0.18 (tt) | mV | extracted |
-| Phase margin in hold | | 102.2 (ff_cold) | 104.0 | 108.8 | deg | extracted |
-| Phase margin in sample | unity feedback | 59.1 (ss_cold) | 70.9 | 73.1 | deg | extracted |
+| Phase margin in hold | | 92.5 (ff_cold) | 94.7 | 100.9 | deg | extracted, doc/runs/loop-2026-12-25.md |
+| Phase margin in sample | unity feedback | 52.6 (ss_cold) | 59.8 | 60.0 | deg | extracted, doc/runs/loop-2026-12-25.md |
 | Common-mode loop margin | hold | 56.5 (ff_cold) | 60.2 | 64.4 | deg | extracted |
 | Output common mode | full-scale hold, from VCM | | 3.0 | 5.8 (ss_hot) | mV | extracted |
 | Power-up | supply from 0 V in 2 us, or held nodes at 0 V | | 0.30 | 0.30 | us | extracted |
@@ -222,7 +222,8 @@ Timing against P2E and CLK, from mdac_clkgen with the comparators and the routed
 | Amplify | 48.4 ns | 47.8 ns | 48.0 ns | 48.8 ns |
 | Worst 10 to 90% edge of a phase line | 0.183 ns | 0.233 ns | 0.210 ns | 0.148 ns |
 
-Figures, WELSH's core as extracted and the stage as schematic (doc/runs/signoff-2026-12-24-mdac.md):
+Figures, WELSH's core as extracted and the stage as schematic (doc/runs/signoff-2026-12-24-mdac.md,
+and for the amplify loop's margin and crossover doc/runs/loop-2026-12-25.md):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -230,8 +231,8 @@ Figures, WELSH's core as extracted and the stage as schematic (doc/runs/signoff-
 | Fitted stage gain G | printed | 0.99878 | 0.99644 | 0.99830 | 0.99925 |
 | Decisions off the ideal rule at plus and minus 0.065 and 0.185 V (own row) | 0 | 0 | 0 | 0 | 0 |
 | Start-up from the supply at 90%, RSTN released there (own row) | at most 5 us | 0.147 us | 0.147 us | 0.147 us | 0.147 us |
-| Differential phase margin in amplify, D = +1 (mdac_phase_margin) | at least 55 deg | 101.0 deg | 99.7 deg | 106.5 deg | 99.3 deg |
-| Loop crossover and feedback factor | printed | 34.1 MHz, 0.331 | 26.3 MHz, 0.344 | 36.6 MHz, 0.344 | 39.8 MHz, 0.314 |
+| Differential phase margin in amplify, D = +1 (mdac_phase_margin) | at least 55 deg | 96.4 deg | 95.6 deg | 102.1 deg | 94.6 deg |
+| Loop crossover and feedback factor | printed | 35.1 MHz, 0.331 | 26.9 MHz, 0.344 | 37.1 MHz, 0.344 | 41.2 MHz, 0.314 |
 | Common-mode margin in amplify (own row) | at least 45 deg | 69.4 deg | 72.0 deg | 74.3 deg | 65.7 deg |
 | Late sampling phase to amplify (own row mdac_gap) | 0.4 to 1.5 ns | 0.596 ns | 0.818 ns | 0.740 ns | 0.458 ns |
 
