@@ -60,8 +60,8 @@ settle decks run at the tolerances that their convergence study chose
 
 | Row | Limit | Extracted core, worst | Corner |
 |---|---|---|---|
-| SFDR, full scale, bin 31 of 64 (4.84 MHz) | at least 62 dB | 65.2 dB (88.4 dB at tt) | ss_cold |
-| Hold settling, 0.8 V differential step | at most 0.5 mV | 0.117 mV | ss_hot |
+| SFDR, full scale, bin 31 of 64 (4.84 MHz), 1 pF load per side reset to VCM before each sample | at least 62 dB | 65.2 dB (88.4 dB at tt), 62.6 dB with the first MDAC stage as load (doc/runs/mdac-sine-2026-12-24.md) | ss_cold |
+| Hold settling, 0.8 V differential step, 1 pF load per side reset to VCM before each sample | at most 0.5 mV | 0.117 mV | ss_hot |
 | Output noise, estimated from .noise of both phases | at most 250 uV | 232 uV | ff_cold |
 | Offset after trim, 20 mismatch samples | at most 1.0 mV | 0.209 mV | ss_hot |
 | Offset before trim, 20 mismatch samples | printed | 0.301 mV | ff_cold |

@@ -72,8 +72,8 @@ step limit, the settings of their convergence study (doc/runs/convergence-2026-1
 
 | Parameter | Condition | Minimum | Typical (tt) | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| SFDR | full scale, 64 samples, 4.84 MHz | 65.2 (ss_cold) | 88.4 | 88.4 | dB | extracted |
-| Hold settling error | 0.8 V differential step | | 0.023 | 0.117 (ss_hot) | mV | extracted |
+| SFDR | full scale, 64 samples, 4.84 MHz, 1 pF load per side reset to VCM before each sample | 65.2 (ss_cold), 62.6 (ss_cold) with the first MDAC stage as load | 88.4 | 88.4 | dB | extracted, the figure with the stage doc/runs/mdac-sine-2026-12-24.md |
+| Hold settling error | 0.8 V differential step, 1 pF load per side reset to VCM before each sample | | 0.023 | 0.117 (ss_hot) | mV | extracted |
 | Output noise | rms differential | | 225 | 232 (ff_cold) | uV | extracted, estimate |
 | Offset after trim | largest of 20 mismatch samples, code chosen at tt | | 0.130 | 0.209 (ss_hot) | mV | extracted |
 | Offset before trim | largest of 20 mismatch samples | | 0.200 | 0.301 (ff_cold) | mV | extracted |
@@ -100,8 +100,8 @@ the design note on the real-number model.
 
 At three crossings of the specification's ranges outside the locked corners (ff at 1.14 V and
 85 C with bcs passives, ss at 1.14 V and 27 C with bcs passives, ff at 1.26 V and 27 C with wcs
-passives) every row holds except the noise at ff, 1.14 V and 85 C, which reads 259.9 uV against
-250 uV (doc/runs/crossings-2026-12-24.md, commit 4ca74a5).
+passives) every row holds except the noise at ff and 85 C, which reads 259.9 uV against 250 uV at
+1.14 V (doc/runs/crossings-2026-12-24.md, commit 4ca74a5) and also fails at 1.26 V.
 
 ### SFDR against amplitude and input common mode
 
@@ -158,7 +158,10 @@ spread by 3.5 uV at most (`make trim32` on commit 4ca74a5, doc/runs/trim32-2026-
 ## Connecting the macro
 
 - The next stage samples OUTP and OUTN while P2E is high and must stop sampling on the falling
-  edge of P2E. Its load must stay near 1 pF per side, the load of every figure above.
+  edge of P2E. Every figure above is with a 1 pF load per side whose plate is reset to VCM
+  before each sample. With the first MDAC stage as the load, WELSH's SFDR at ss_cold reads
+  62.6 dB at the tolerances of the stage's transfer deck (doc/runs/mdac-sine-2026-12-24.md), and
+  its hold settling with the stage is not characterised.
 - VCM must be a low-impedance 0.6 V. The benches drive it through 10 ohm, and it takes the reset
   charge of both capacitor pairs at every phase change.
 - IBIAS takes 20 uA into the pin from a PMOS mirror on the same supply, and the macro starts
