@@ -1,9 +1,11 @@
 # Loop margins, 2026-12-25
 
 The differential loop decks of commit 0c40749, run with `signoff sim` at the four locked corners
-on the core extracted by `make extracted` (capacitance only, fingers merged), the clock generator
-and bias as schematic, and for the MDAC stage its core as schematic with the routed logic of
-`make logic`, without mismatch:
+without mismatch. loop_hold, loop_sample and mdac_loop simulate the core extracted by
+`make extracted` (capacitance only, fingers merged), with the clock generator and bias as
+schematic and, for mdac_loop, the stage's core as schematic with the routed logic of
+`make logic`. core_loop simulates signoff's own capacitance-only extraction of the core, with
+each finger a device of its own:
 
 ```
 signoff sim signoff/welsh.toml loop_hold loop_sample --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/loop
